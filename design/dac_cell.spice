@@ -1,0 +1,120 @@
+* junction areas: ad = as = 0.29 um x W, pd = ps = 2 (W + 0.29 nf)
+
+.subckt dac_cell_inv in out vdd vss wn=1 wp=2 nf=1
+xn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf={nf} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29*nf)} ps={2*(wn+0.29*nf)}
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf={nf} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29*nf)} ps={2*(wp+0.29*nf)}
+.ends
+
+.subckt dac_cell_nor2 a b out vdd vss
+xna out a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ decode settles within a clock, size is free
+xnb out b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same
+xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stacked, so wider
+xpb out b mid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same
+.ends
+
+* copy of the quad_gen phase gate
+.subckt dac_cell_nand2 a b out vdd vss
+xna out a mid vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ as quad_gen_nand2
+xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ as quad_gen_nand2
+xpa out a vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.6 ps=14.6 $ as quad_gen_nand2
+xpb out b vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.6 ps=14.6 $ as quad_gen_nand2
+.ends
+
+* copy of the quad_gen divider latch, transparent while clk is high
+.subckt dac_cell_latch d db clk clkb q qb vdd vss
+xtn1 d clk x vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as quad_gen_latch
+xtp1 d clkb x vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as quad_gen_latch
+xtn2 db clk xb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as quad_gen_latch
+xtp2 db clkb xb vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as quad_gen_latch
+xkn1 xb x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as quad_gen_latch
+xkp1 xb x vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as quad_gen_latch
+xkn2 x xb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as quad_gen_latch
+xkp2 x xb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as quad_gen_latch
+xoq xb q vdd vss dac_cell_inv wn=2 wp=4 $ as quad_gen_latch
+xoqb x qb vdd vss dac_cell_inv wn=2 wp=4 $ as quad_gen_latch
+.ends
+
+* phase driver stages scaled to the lighter switch gate, with early falls so that a pair crosses low
+.subckt dac_cell_driver in sw vdd vss
+xg in vdd n0 vdd vss dac_cell_nand2
+x1 n0 n1 vdd vss dac_cell_inv wn=16 wp=28 nf=2 $ fan-out about 3
+x2 n1 n2 vdd vss dac_cell_inv wn=36 wp=94 nf=14 $ strong pull-up, weak pull-down, so the pair crosses near 0.2 v at tt
+x3 n2 sw vdd vss dac_cell_inv wn=110 wp=230 nf=32 $ about 1 pf of switch gate
+.ends
+
+.subckt dac_cell_half vdd pbias pcas swp swn outp outn
+xsource drain pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=375 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 375 bias units, 7.5 ma
+xcascode tail pcas drain vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=375 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 375 cascode units
+* lvt switches in their own n-well tied to the tail, to keep the tail low enough for the cascode
+xswp outp swp tail tail sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=46 ad=92.8 as=92.8 pd=666.7 ps=666.7 $ tail below 1 v at 7.5 ma with the gate at vss
+xswn outn swn tail tail sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=46 ad=92.8 as=92.8 pd=666.7 ps=666.7 $ same as xswp
+.ends
+
+.subckt dac_cell vdd vss clk_fs up dn pbias pcas outp outn
+
+* clock buffer, a copy of the quad_gen one
+* run from the pin, about 300 um of metal 3 at 0.1 fF/um
+cwire_clk clk_fs vss 30f
+xb0 clk_fs cin vdd vss dac_cell_inv wn=2 wp=6 $ as quad_gen
+xb1 cin cb1 vdd vss dac_cell_inv wn=3 wp=9 $ as quad_gen
+xb2 cb1 ckb vdd vss dac_cell_inv wn=4 wp=12 $ as quad_gen
+xbtn cin vdd ct vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as quad_gen
+xbtp cin vss ct vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as quad_gen
+xb3 ct ck vdd vss dac_cell_inv wn=4 wp=12 $ as quad_gen
+xca ck ckb vdd vss dac_cell_inv wn=0.6 wp=1.2 $ as quad_gen
+xcb ckb ck vdd vss dac_cell_inv wn=0.6 wp=1.2 $ as quad_gen
+
+* decode ahead of the retiming, minus moves half a and plus moves half b
+xiup up upb vdd vss dac_cell_inv wn=1 wp=2 $ minimum, off the timed path
+xidn dn dnb vdd vss dac_cell_inv wn=1 wp=2 $ same
+xdm up dnb minus vdd vss dac_cell_nor2
+xdp dn upb plus vdd vss dac_cell_nor2
+xim minus minusb vdd vss dac_cell_inv wn=1 wp=2 $ minimum, off the timed path
+xip plus plusb vdd vss dac_cell_inv wn=1 wp=2 $ same
+
+* retiming on the rising clk_fs edge
+* the sequencer moves up and dn 0.3 to 0.7 ns after that edge, and the decode delays them
+* by more than the clock buffer, so the master closes about 1.5 ns after the previous change,
+* near the middle of the settled window. the falling edge would sample at its end at ss_cold
+xma minus minusb ckb ck ma mab vdd vss dac_cell_latch
+xsa ma mab ck ckb ra rab vdd vss dac_cell_latch
+xmb plus plusb ckb ck mb mbb vdd vss dac_cell_latch
+xsb mb mbb ck ckb rb rbb vdd vss dac_cell_latch
+
+* off transmission gates copy the load of the divider's other latch
+xla ra vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as a latch input device
+xlab rab vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same
+xlb rb vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same
+xlbb rbb vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same
+xlpa ra vdd vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same
+xlpab rab vdd vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same
+xlpb rb vdd vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same
+xlpbb rbb vdd vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same
+
+* polarity buffers, each loaded by a spare gate as in quad_gen
+xba rab abuf vdd vss dac_cell_inv wn=3 wp=6 $ as quad_gen
+xbab ra abbuf vdd vss dac_cell_inv wn=3 wp=6 $ as quad_gen
+xbb rbb bbuf vdd vss dac_cell_inv wn=3 wp=6 $ as quad_gen
+xbbb rb bbbuf vdd vss dac_cell_inv wn=3 wp=6 $ as quad_gen
+xda abuf vdd spare1 vdd vss dac_cell_nand2
+xdab abbuf vdd spare2 vdd vss dac_cell_nand2
+xdb bbuf vdd spare3 vdd vss dac_cell_nand2
+xdbb bbbuf vdd spare4 vdd vss dac_cell_nand2
+
+* switch drivers, a low gate turns its switch on
+xwap abuf swa_p vdd vss dac_cell_driver
+xwan abbuf swa_n vdd vss dac_cell_driver
+xwbp bbbuf swb_p vdd vss dac_cell_driver
+xwbn bbuf swb_n vdd vss dac_cell_driver
+
+xhalfa vdd pbias pcas swa_p swa_n outp outn dac_cell_half
+xhalfb vdd pbias pcas swb_p swb_n outp outn dac_cell_half
+
+* load resistors, the bias resistor's width so that i r_l tracks
+xrlp outp vss vss sky130_fd_pr__res_high_po w=1.41 l=7.7 m=40 $ 40 segments in parallel, about 51 ohm
+xrln outn vss vss sky130_fd_pr__res_high_po w=1.41 l=7.7 m=40 $ same
+
+* run to the filter, about 400 um of 5 um wide metal 3 at 0.25 fF/um
+cwire_outp outp vss 100f
+cwire_outn outn vss 100f
+.ends

@@ -1,0 +1,146 @@
+quad_gen phases into the filter switches
+
+.param tlo = 2.30458n
+.param tck = {tlo/2}
+
+vsup vdd 0 {vdd}
+vss vss 0 0
+
+* clk_lo2 through 50 ohm, 50 ps edges
+vclk clk_src 0 pulse(0 {vdd} 0.2n 50p 50p {tck/2-50p} {tck})
+rclk clk_src clk_lo2 50
+
+xdut vdd vss clk_lo2 ph1 ph2 ph3 ph4 quad_gen
+
+* the filter as load, both sides held at its common mode
+vcm cm 0 0.38
+xfilter cm cm ph1 ph2 ph3 ph4 vss npath
+
+* threshold probe, one 7 um finger of the switch at the same common mode and body
+* vth is the gate voltage above cm at 100 nA x W/L with 50 mV across the channel
+vgt gt 0 0.8
+vdt dt 0 0.43
+xvt dt gt cm vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.6 ps=14.6
+
+.control
+dc vgt 0.3 1.5 1m
+meas dc vgon when i(vdt)=-4.667u
+let vth = vgon - 0.38
+let lvl = vgon
+set lvl = "$&lvl"
+echo "switch_vth_v = $&vth"
+echo "conduction_level_v = $lvl"
+
+* twelve lo periods, measured over the last four
+tran 2p 27.7n 0 5p
+let t0 = 18.5n
+set t0 = "$&t0"
+meas tran vsupply find v(vdd) at=1n
+let l20 = 0.2*vsupply
+let l80 = 0.8*vsupply
+let half = 0.5*vsupply
+set l20 = "$&l20"
+set l80 = "$&l80"
+set half = "$&half"
+
+meas tran r1 when v(ph1)=$lvl rise=1 from=$t0
+meas tran r2 when v(ph2)=$lvl rise=1 from=$t0
+meas tran r3 when v(ph3)=$lvl rise=1 from=$t0
+meas tran r4 when v(ph4)=$lvl rise=1 from=$t0
+meas tran f1 when v(ph1)=$lvl fall=1 from=$&r1
+meas tran f2 when v(ph2)=$lvl fall=1 from=$&r2
+meas tran f3 when v(ph3)=$lvl fall=1 from=$&r3
+meas tran f4 when v(ph4)=$lvl fall=1 from=$&r4
+let sf1 = f1 - 0.25n
+meas tran n2 when v(ph2)=$lvl rise=1 from=$&sf1
+let sf2 = f2 - 0.25n
+meas tran n3 when v(ph3)=$lvl rise=1 from=$&sf2
+let sf3 = f3 - 0.25n
+meas tran n4 when v(ph4)=$lvl rise=1 from=$&sf3
+let sf4 = f4 - 0.25n
+meas tran n1 when v(ph1)=$lvl rise=1 from=$&sf4
+
+let w1 = (f1 - r1)*1e12
+let w2 = (f2 - r2)*1e12
+let w3 = (f3 - r3)*1e12
+let w4 = (f4 - r4)*1e12
+let h12 = (n2 - f1)*1e12
+let h23 = (n3 - f2)*1e12
+let h34 = (n4 - f3)*1e12
+let h41 = (n1 - f4)*1e12
+echo "ph1_width_ps = $&w1"
+echo "ph2_width_ps = $&w2"
+echo "ph3_width_ps = $&w3"
+echo "ph4_width_ps = $&w4"
+echo "handover_12_ps = $&h12"
+echo "handover_23_ps = $&h23"
+echo "handover_34_ps = $&h34"
+echo "handover_41_ps = $&h41"
+
+* 20-80% edges at the switch gates
+meas tran a1 trig v(ph1) val=$l20 rise=1 from=$t0 targ v(ph1) val=$l80 rise=1 from=$t0
+meas tran a2 trig v(ph2) val=$l20 rise=1 from=$t0 targ v(ph2) val=$l80 rise=1 from=$t0
+meas tran a3 trig v(ph3) val=$l20 rise=1 from=$t0 targ v(ph3) val=$l80 rise=1 from=$t0
+meas tran a4 trig v(ph4) val=$l20 rise=1 from=$t0 targ v(ph4) val=$l80 rise=1 from=$t0
+meas tran b1 trig v(ph1) val=$l80 fall=1 from=$t0 targ v(ph1) val=$l20 fall=1 from=$t0
+meas tran b2 trig v(ph2) val=$l80 fall=1 from=$t0 targ v(ph2) val=$l20 fall=1 from=$t0
+meas tran b3 trig v(ph3) val=$l80 fall=1 from=$t0 targ v(ph3) val=$l20 fall=1 from=$t0
+meas tran b4 trig v(ph4) val=$l80 fall=1 from=$t0 targ v(ph4) val=$l20 fall=1 from=$t0
+let edge = a1
+if a2 > edge
+  let edge = a2
+end
+if a3 > edge
+  let edge = a3
+end
+if a4 > edge
+  let edge = a4
+end
+if b1 > edge
+  let edge = b1
+end
+if b2 > edge
+  let edge = b2
+end
+if b3 > edge
+  let edge = b3
+end
+if b4 > edge
+  let edge = b4
+end
+let edge = edge*1e12
+echo "edge_2080_ps = $&edge"
+
+* pin edges to phase boundaries, where adjacent gates cross
+* the rising pin edge moves i (boundaries 4-1 and 2-3), the falling one moves q
+let d12 = v(ph1) - v(ph2)
+let d23 = v(ph2) - v(ph3)
+let d34 = v(ph3) - v(ph4)
+let d41 = v(ph4) - v(ph1)
+let u1 = r1 + 0.1n
+let u2 = r2 + 0.1n
+let u3 = r3 + 0.1n
+let u4 = r4 + 0.1n
+meas tran x12 when d12=0 fall=1 from=$&u1
+meas tran x23 when d23=0 fall=1 from=$&u2
+meas tran x34 when d34=0 fall=1 from=$&u3
+meas tran x41 when d41=0 fall=1 from=$&u4
+let w12 = x12 - 1.15n
+let w23 = x23 - 1.15n
+let w34 = x34 - 1.15n
+let w41 = x41 - 1.15n
+meas tran p12 when v(clk_lo2)=$half fall=1 from=$&w12
+meas tran p23 when v(clk_lo2)=$half rise=1 from=$&w23
+meas tran p34 when v(clk_lo2)=$half fall=1 from=$&w34
+meas tran p41 when v(clk_lo2)=$half rise=1 from=$&w41
+let lo_rise = (x23 - p23 + x41 - p41)*0.5e12
+let lo_fall = (x12 - p12 + x34 - p34)*0.5e12
+echo "lo_rise_to_boundary_ps = $&lo_rise"
+echo "lo_fall_to_boundary_ps = $&lo_fall"
+
+* power over four lo periods
+meas tran isup avg i(vsup) from=$t0 to=27.7n
+let pwr = -isup*vsupply*1e3
+echo "quad_gen_mw = $&pwr"
+.endc
+.end

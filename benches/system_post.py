@@ -1,0 +1,89 @@
+"""Carrier, supply power, detector error, edge offset and common mode of the system bench."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+
+import numpy as np  # noqa: E402
+
+from rfdac import PERIOD_S, spectrum, waveform  # noqa: E402
+
+FULL_END_S = 330e-9
+HALF_END_S = 660e-9
+ZERO_END_S = 990e-9
+CARRIER_PERIODS = 12
+READING_S = 20e-9
+PHASES = ["v(xdut.ph1)", "v(xdut.ph2)", "v(xdut.ph3)", "v(xdut.ph4)"]
+GATES = [("v(xdut.xdac.swa_p)", "v(xdut.xdac.swa_n)"), ("v(xdut.xdac.swb_p)", "v(xdut.xdac.swb_n)")]
+
+
+def phase_boundaries(record, vdd, start, stop):
+    """Crossings of each phase's gate with the next one's while either is up."""
+    boundaries = []
+    for index, name in enumerate(PHASES):
+        current = record[name]
+        following = record[PHASES[(index + 1) % 4]]
+        active = np.maximum(current, following) > 0.2 * vdd
+        difference = np.where(active, current - following, np.nan)
+        valid = np.isfinite(difference)
+        times = record["time"]
+        pairs = valid[:-1] & valid[1:]
+        sign = np.sign(np.nan_to_num(difference))
+        change = np.nonzero(pairs & (sign[:-1] * sign[1:] < 0))[0]
+        t0, t1 = times[change], times[change + 1]
+        d0, d1 = difference[change], difference[change + 1]
+        boundaries.extend(t0 - d0 * (t1 - t0) / (d1 - d0))
+    boundaries = np.sort(np.array(boundaries))
+    return boundaries[(boundaries >= start) & (boundaries <= stop)]
+
+
+def dac_edges(record, start, stop):
+    edges = []
+    for positive, negative in GATES:
+        edges.extend(spectrum.crossings(record["time"], record[positive] - record[negative], start, stop))
+    return np.sort(np.array(edges))
+
+
+def measure(record, vdd):
+    full_start = FULL_END_S - CARRIER_PERIODS * PERIOD_S - 1e-9
+    half_start = HALF_END_S - CARRIER_PERIODS * PERIOD_S - 1e-9
+    time, outp, outn, test = record["time"], record["v(outp)"], record["v(outn)"], record["v(test)"]
+
+    figures = {}
+    figures["carrier_dbm"] = spectrum.carrier_dbm(time, outp, outn, full_start, CARRIER_PERIODS)
+    figures["carrier_half_dbm"] = spectrum.carrier_dbm(time, outp, outn, half_start, CARRIER_PERIODS)
+    figures["supply_mw"] = spectrum.mean_power_mw(
+        time, record["i(vdd)"], vdd, full_start, full_start + CARRIER_PERIODS * PERIOD_S)
+
+    readings = {}
+    for name, end in (("full", FULL_END_S), ("half", HALF_END_S), ("zero", ZERO_END_S)):
+        readings[name] = spectrum.mean_between(time, test, end - READING_S - 1e-9, end - 1e-9)
+        figures[f"reading_{name}_v"] = readings[name]
+    figures["detector_error_db"] = spectrum.detector_error_db(
+        readings["zero"], readings["full"], readings["half"],
+        figures["carrier_dbm"], figures["carrier_half_dbm"])
+
+    window_stop = full_start + CARRIER_PERIODS * PERIOD_S
+    offsets = spectrum.nearest_offsets(
+        dac_edges(record, full_start, window_stop),
+        phase_boundaries(record, vdd, full_start - 2e-9, window_stop + 2e-9))
+    figures["edge_offset_ps"] = 1e12 * float(np.mean(offsets))
+    figures["edge_offset_min_ps"] = 1e12 * float(np.min(offsets))
+    figures["edge_offset_max_ps"] = 1e12 * float(np.max(offsets))
+    figures["vcm_v"] = spectrum.mean_between(time, (outp + outn) / 2, full_start, window_stop)
+    return figures
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    names = ["v(outp)", "v(outn)", "v(test)", "i(vdd)"] + PHASES + [n for pair in GATES for n in pair]
+    record = waveform.read(folder / "system.txt", names)
+    for name, value in measure(record, vdd).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

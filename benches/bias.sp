@@ -18,8 +18,8 @@ vpeak out_peak 0 0.6
 xdetector det pdet vload vload sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vdet det 0 0.6
 
-* r_l stand-in, four 5.73 um strips in parallel, about 50 ohm
-xload rl 0 0 sky130_fd_pr__res_high_po w=5.73 l=2.3 m=4
+* r_l as in dac_cell, 40 strips of 1.41 x 7.7 um
+xload rl 0 0 sky130_fd_pr__res_high_po w=1.41 l=7.7 m=40
 iload 0 rl 1m
 
 .control

@@ -9,13 +9,15 @@ xcascode_a outp pcas src_a vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16
 xsource_b src_b pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=375
 xcascode_b outn pcas src_b vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=375
 
-* r_l stand-in on each output, about 50 ohm
-xload_p outp 0 0 sky130_fd_pr__res_high_po w=5.73 l=2.3 m=4
-xload_n outn 0 0 sky130_fd_pr__res_high_po w=5.73 l=2.3 m=4
+* r_l on each output, as in dac_cell
+xload_p outp 0 0 sky130_fd_pr__res_high_po w=1.41 l=7.7 m=40
+xload_n outn 0 0 sky130_fd_pr__res_high_po w=1.41 l=7.7 m=40
 
-* detector current source into about 0.6 v
+* detector's two current sources, each into about 0.6 v
 xdetector det pdet vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdetector_load det 0 0 sky130_fd_pr__res_high_po w=0.69 l=60
+xdetector2 det2 pdet vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdetector_load2 det2 0 0 sky130_fd_pr__res_high_po w=0.69 l=60
 
 * reference mirror unit into the ammeter
 xsource_ref src_ref pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58

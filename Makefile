@@ -1,0 +1,44 @@
+PYTHON ?= python3
+KIT_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+SEQUENCER_PORTS = vdd vss clk_fs rst_n mode1 mode0 data_up data_dn up dn
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+export PYTHONPATH := $(CURDIR)/python
+
+# yosys-abc hangs with a long TMPDIR
+export TMPDIR := /tmp
+
+.PHONY: all build sequencer cases test pytest signoff clean
+
+all: build
+	signoff sim signoff/rfdac.toml system --corner tt
+
+build: sequencer cases
+
+sequencer: build/sequencer/sequencer.spice
+
+build/sequencer/sequencer.spice: rtl/sequencer.sv rtl/synth.tcl python/rfdac/gatespice.py
+	mkdir -p build/sequencer
+	OUT=build/sequencer yosys -q -c rtl/synth.tcl
+	$(PYTHON) -m rfdac.gatespice build/sequencer/sequencer.json $(KIT_SPICE) $@ \
+		--top sequencer --ports "$(SEQUENCER_PORTS)"
+
+cases: build/cases/rejection_codes.txt
+
+build/cases/rejection_codes.txt: $(wildcard python/rfdac/*.py)
+	$(PYTHON) -m rfdac.bitstreams build/cases
+
+test: build pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	@status=0; for config in $(CONFIGS); do \
+		signoff run $$config || status=1; \
+	done; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build

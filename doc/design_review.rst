@@ -15,7 +15,7 @@ The plan was reviewed before design work. Each finding below is named by its num
    * - R1
      - The filter folds the 9fs/4 image onto fc, so the carrier falls by up to 3 dB when the DAC edges sit mid-phase instead of on a phase boundary.
      - high
-     - The DAC clock path in ``dac_cell`` is built from the same stage types as ``quad_gen``'s, and the clk_lo2 skew at the pins is given in the datasheet.
+     - The DAC clock path in ``dac_cell`` is built from the same stage types as ``quad_gen``'s, and the clk_lo2 skew at the pins is given with the top-level ports.
      - ``system.edge_offset_ps`` (project row ``edge_offset``, -50 to 0 ps) and the carrier rows.
    * - R2
      - A model stepping on the 576 ps phase grid puts every DAC edge on a boundary and reads the carrier 1.9 to 3.3 dB high.
@@ -46,7 +46,7 @@ The plan was reviewed before design work. Each finding below is named by its num
      - The simulation cost was underestimated, and an extracted core with every finger would pass the run limit.
      - high
      - Whole-circuit decks save only the nodes their figures need. The extracted core will be simulated with merged devices once it is drawn.
-     - CPU time of the system bench at tt, recorded in the datasheet. The layout is still to come.
+     - CPU time of the system bench at tt, recorded with the results. The layout is still to come.
    * - R8
      - The noise-floor estimate was 17 dB optimistic.
      - low

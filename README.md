@@ -39,7 +39,7 @@ The rows on the model (noise floor, SNDR and agreement) and on the logic (bench,
 | I R_L change over -40 to 125 C (%) | within 10 | -3.1 | -4.4 | -4.4 | -2.2 |
 | detector shift, 100 mV at fc (mV) | at least 3 | 5.3 | 7.2 | 5.5 | 4.6 |
 
-Figures in bold miss their budget, and each stands in `signoff/pending` with its reason. The hand-over is positive for a gap and negative for an overlap. The whole-circuit `system` bench at tt took 11.0 CPU-minutes in one ngspice thread (`signoff sim signoff/rfdac.toml system --corner tt`), and the whole `signoff run` took 15 minutes on 8 cores (79 CPU-minutes).
+Figures in bold miss their budget, and each stands in `signoff/pending` with its reason. The hand-over is positive for a gap and negative for an overlap. The whole-circuit `system` bench at tt took 11.0 CPU-minutes in one ngspice thread (`signoff sim signoff/rfdac.toml system --corner tt`), and the whole `signoff run` took 13 minutes on 8 cores (76 CPU-minutes) in a clean clone under `.ci/run`.
 
 ## Use
 

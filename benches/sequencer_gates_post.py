@@ -6,6 +6,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
+import numpy as np  # noqa: E402
+
 from rfdac import TS_S, bitstreams, sequencer_model, waveform  # noqa: E402
 
 
@@ -32,7 +34,7 @@ def mismatches(record, rows, vdd, sample_fraction=0.9):
         if when > record["time"][-1]:
             raise waveform.WaveformError("the record ends before the stimulus")
         for name, bit in zip(("v(up)", "v(dn)"), expected):
-            level = float(waveform.np.interp(when, record["time"], record[name]))
+            level = float(np.interp(when, record["time"], record[name]))
             if level > 0.9 * vdd:
                 seen = 1
             elif level < 0.1 * vdd:

@@ -26,17 +26,10 @@ def phase_boundaries(record, vdd, start, stop):
         current = record[name]
         following = record[PHASES[(index + 1) % 4]]
         active = np.maximum(current, following) > 0.2 * vdd
+        # both gates sit low between their pulses, where their difference is noise
         difference = np.where(active, current - following, np.nan)
-        valid = np.isfinite(difference)
-        times = record["time"]
-        pairs = valid[:-1] & valid[1:]
-        sign = np.sign(np.nan_to_num(difference))
-        change = np.nonzero(pairs & (sign[:-1] * sign[1:] < 0))[0]
-        t0, t1 = times[change], times[change + 1]
-        d0, d1 = difference[change], difference[change + 1]
-        boundaries.extend(t0 - d0 * (t1 - t0) / (d1 - d0))
-    boundaries = np.sort(np.array(boundaries))
-    return boundaries[(boundaries >= start) & (boundaries <= stop)]
+        boundaries.extend(spectrum.crossings(record["time"], difference, start, stop))
+    return np.sort(np.array(boundaries))
 
 
 def dac_edges(record, start, stop):

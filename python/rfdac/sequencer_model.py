@@ -9,12 +9,11 @@ def code_of(up, dn):
 
 class Sequencer:
     def __init__(self):
-        self.reset(True)
+        self.reset()
 
-    def reset(self, asserted):
-        if asserted:
-            self.reset_sync = [0, 0]
-            self.clear()
+    def reset(self):
+        self.reset_sync = [0, 0]
+        self.clear()
 
     def clear(self):
         self.mode_meta = MODE_ZERO
@@ -26,7 +25,7 @@ class Sequencer:
     def clock(self, rst_n, mode, data_up, data_dn):
         """One rising edge of clk_fs with the inputs it samples."""
         if not rst_n:
-            self.reset(True)
+            self.reset()
             return self.up, self.dn
         reset_n = self.reset_sync[1]
         self.reset_sync = [1, self.reset_sync[0]]

@@ -98,12 +98,7 @@ def detector_error_db(reading_zero, reading_full, reading_half, carrier_full_dbm
 
 def mean_power_mw(time, supply_current, supply_volts, start, stop):
     """Mean power delivered by a supply source (ngspice current convention: into the + node)."""
-    inside = (time >= start) & (time <= stop)
-    if inside.sum() < 2:
-        raise MeasurementError("the power window holds fewer than two points")
-    t = time[inside]
-    power = -supply_volts * supply_current[inside]
-    return 1e3 * np.trapezoid(power, t) / (t[-1] - t[0])
+    return 1e3 * mean_between(time, -supply_volts * supply_current, start, stop)
 
 
 def crossings(time, difference, start=None, stop=None):

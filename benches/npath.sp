@@ -9,12 +9,12 @@ npath switch resistance and rejection estimate
 vsupply vdd 0 {vdd}
 
 * switch on resistance, path 1 held on
-xron ronp ronn vdd 0 0 0 0 npath
+xron vdd 0 ronp ronn vdd 0 0 0 npath
 vronp ronp 0 dc 0.38 ac 1
 vronn ronn 0 dc 0.38
 
 * dac load and drive
-xdut outp outn ph1 ph2 ph3 ph4 0 npath
+xdut vdd 0 outp outn ph1 ph2 ph3 ph4 npath
 rlp outp 0 50
 rln outn 0 50
 rdiff outp outn 100
@@ -36,16 +36,16 @@ rph3 phase3 ph3 5
 rph4 phase4 ph4 5
 
 .control
-save v(outp) v(outn) v(ronp) v(xron.path1_p) i(vronp)
+save v(outp) v(outn) v(ronp) v(xron.xa) i(vronp)
 
 ac lin 1 1meg 1meg
-let ron = real((v(ronp) - v(xron.path1_p)) / (-i(vronp)))
+let ron = real((v(ronp) - v(xron.xa)) / (-i(vronp)))
 echo "ron_ohm = $&ron"
 
 alter vronp dc = 0.5
 alter vronn dc = 0.5
 ac lin 1 1meg 1meg
-let ron_high = real((v(ronp) - v(xron.path1_p)) / (-i(vronp)))
+let ron_high = real((v(ronp) - v(xron.xa)) / (-i(vronp)))
 echo "ron_500mv_ohm = $&ron_high"
 
 * Settle for 5 time constants, then take 26 common periods, which hold 78

@@ -14,7 +14,7 @@ xdut vdd vss clk_lo2 ph1 ph2 ph3 ph4 quad_gen
 
 * the filter as load, both sides held at its common mode
 vcm cm 0 0.38
-xfilter cm cm ph1 ph2 ph3 ph4 vss npath
+xfilter vdd vss cm cm ph1 ph2 ph3 ph4 npath
 
 * threshold probe, one 7 um finger of the switch at the same common mode and body
 * vth is the gate voltage above cm at 100 nA x W/L with 50 mV across the channel
@@ -43,22 +43,22 @@ set l20 = "$&l20"
 set l80 = "$&l80"
 set half = "$&half"
 
-meas tran r1 when v(ph1)=$lvl rise=1 from=$t0
-meas tran r2 when v(ph2)=$lvl rise=1 from=$t0
-meas tran r3 when v(ph3)=$lvl rise=1 from=$t0
-meas tran r4 when v(ph4)=$lvl rise=1 from=$t0
-meas tran f1 when v(ph1)=$lvl fall=1 from=$&r1
-meas tran f2 when v(ph2)=$lvl fall=1 from=$&r2
-meas tran f3 when v(ph3)=$lvl fall=1 from=$&r3
-meas tran f4 when v(ph4)=$lvl fall=1 from=$&r4
+meas tran r1 when v(xfilter.g1)=$lvl rise=1 from=$t0
+meas tran r2 when v(xfilter.g2)=$lvl rise=1 from=$t0
+meas tran r3 when v(xfilter.g3)=$lvl rise=1 from=$t0
+meas tran r4 when v(xfilter.g4)=$lvl rise=1 from=$t0
+meas tran f1 when v(xfilter.g1)=$lvl fall=1 from=$&r1
+meas tran f2 when v(xfilter.g2)=$lvl fall=1 from=$&r2
+meas tran f3 when v(xfilter.g3)=$lvl fall=1 from=$&r3
+meas tran f4 when v(xfilter.g4)=$lvl fall=1 from=$&r4
 let sf1 = f1 - 0.25n
-meas tran n2 when v(ph2)=$lvl rise=1 from=$&sf1
+meas tran n2 when v(xfilter.g2)=$lvl rise=1 from=$&sf1
 let sf2 = f2 - 0.25n
-meas tran n3 when v(ph3)=$lvl rise=1 from=$&sf2
+meas tran n3 when v(xfilter.g3)=$lvl rise=1 from=$&sf2
 let sf3 = f3 - 0.25n
-meas tran n4 when v(ph4)=$lvl rise=1 from=$&sf3
+meas tran n4 when v(xfilter.g4)=$lvl rise=1 from=$&sf3
 let sf4 = f4 - 0.25n
-meas tran n1 when v(ph1)=$lvl rise=1 from=$&sf4
+meas tran n1 when v(xfilter.g1)=$lvl rise=1 from=$&sf4
 
 let w1 = (f1 - r1)*1e12
 let w2 = (f2 - r2)*1e12
@@ -78,14 +78,14 @@ echo "handover_34_ps = $&h34"
 echo "handover_41_ps = $&h41"
 
 * 20-80% edges at the switch gates
-meas tran a1 trig v(ph1) val=$l20 rise=1 from=$t0 targ v(ph1) val=$l80 rise=1 from=$t0
-meas tran a2 trig v(ph2) val=$l20 rise=1 from=$t0 targ v(ph2) val=$l80 rise=1 from=$t0
-meas tran a3 trig v(ph3) val=$l20 rise=1 from=$t0 targ v(ph3) val=$l80 rise=1 from=$t0
-meas tran a4 trig v(ph4) val=$l20 rise=1 from=$t0 targ v(ph4) val=$l80 rise=1 from=$t0
-meas tran b1 trig v(ph1) val=$l80 fall=1 from=$t0 targ v(ph1) val=$l20 fall=1 from=$t0
-meas tran b2 trig v(ph2) val=$l80 fall=1 from=$t0 targ v(ph2) val=$l20 fall=1 from=$t0
-meas tran b3 trig v(ph3) val=$l80 fall=1 from=$t0 targ v(ph3) val=$l20 fall=1 from=$t0
-meas tran b4 trig v(ph4) val=$l80 fall=1 from=$t0 targ v(ph4) val=$l20 fall=1 from=$t0
+meas tran a1 trig v(xfilter.g1) val=$l20 rise=1 from=$t0 targ v(xfilter.g1) val=$l80 rise=1 from=$t0
+meas tran a2 trig v(xfilter.g2) val=$l20 rise=1 from=$t0 targ v(xfilter.g2) val=$l80 rise=1 from=$t0
+meas tran a3 trig v(xfilter.g3) val=$l20 rise=1 from=$t0 targ v(xfilter.g3) val=$l80 rise=1 from=$t0
+meas tran a4 trig v(xfilter.g4) val=$l20 rise=1 from=$t0 targ v(xfilter.g4) val=$l80 rise=1 from=$t0
+meas tran b1 trig v(xfilter.g1) val=$l80 fall=1 from=$t0 targ v(xfilter.g1) val=$l20 fall=1 from=$t0
+meas tran b2 trig v(xfilter.g2) val=$l80 fall=1 from=$t0 targ v(xfilter.g2) val=$l20 fall=1 from=$t0
+meas tran b3 trig v(xfilter.g3) val=$l80 fall=1 from=$t0 targ v(xfilter.g3) val=$l20 fall=1 from=$t0
+meas tran b4 trig v(xfilter.g4) val=$l80 fall=1 from=$t0 targ v(xfilter.g4) val=$l20 fall=1 from=$t0
 let edge = a1
 if a2 > edge
   let edge = a2
@@ -113,10 +113,10 @@ echo "edge_2080_ps = $&edge"
 
 * pin edges to phase boundaries, where adjacent gates cross
 * the rising pin edge moves i (boundaries 4-1 and 2-3), the falling one moves q
-let d12 = v(ph1) - v(ph2)
-let d23 = v(ph2) - v(ph3)
-let d34 = v(ph3) - v(ph4)
-let d41 = v(ph4) - v(ph1)
+let d12 = v(xfilter.g1) - v(xfilter.g2)
+let d23 = v(xfilter.g2) - v(xfilter.g3)
+let d34 = v(xfilter.g3) - v(xfilter.g4)
+let d41 = v(xfilter.g4) - v(xfilter.g1)
 let u1 = r1 + 0.1n
 let u2 = r2 + 0.1n
 let u3 = r3 + 0.1n

@@ -1,38 +1,53 @@
-.subckt npath outp outn ph1 ph2 ph3 ph4 vss
+* last stage of each phase driver, placed beside its switch pair so the long run from quad_gen stays light
+.subckt npath_driver in gate vdd vss
+x2 in n2 vdd vss npath_inv wn=72 wp=220 nf=32 $ fan-out about 3.5, fast enough that x3 sees sharp inputs
+x3 n2 gate vdd vss npath_inv wn=220 wp=800 nf=112 $ 20-80% under 50 ps into 3 pf at ss_hot
+.ends
+
+* junction areas: ad = as = 0.29 um x W, pd = ps = 2 (W + 0.29 nf)
+.subckt npath_inv in out vdd vss wn=1 wp=2 nf=1
+xn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf={nf} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29*nf)} ps={2*(wn+0.29*nf)}
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf={nf} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29*nf)} ps={2*(wp+0.29*nf)}
+.ends
+
+.subckt npath vdd vss outp outn ph1 ph2 ph3 ph4
+
+xd1 ph1 g1 vdd vss npath_driver
+xd2 ph2 g2 vdd vss npath_driver
+xd3 ph3 g3 vdd vss npath_driver
+xd4 ph4 g4 vdd vss npath_driver
 
 * switch junctions: 128 fingers of 7 um with shared diffusions 0.29 um long,
-* so the outp/outn side has 64 regions and the plate side 65; pd and ps
+* so the output side has 64 regions and the plate side 65; pd and ps
 * count every region's full perimeter, gate edges included
 
-* path 1, top plate on the outp side
-xsw1p outp ph1 path1_p vss sky130_fd_pr__nfet_01v8_lvt w=896 l=0.15 nf=128 ad=129.9 pd=933 as=131.9 ps=948 $ r_on 1.04 ohm at tt and 1.95 ohm at ss_hot with a 0.38 v common mode
-xsw1n outn ph1 path1_n vss sky130_fd_pr__nfet_01v8_lvt w=896 l=0.15 nf=128 ad=129.9 pd=933 as=131.9 ps=948 $ same as its outp twin
-xcap1 path1_p path1_n sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=111 mf=111 $ 200 pf sets the skirt against 25 ohm
+* capacitor x: outp to xa and outn to xb in ph1, reversed in ph3, so the dc and 2fc pass bands cancel
+xsw1p outp g1 xa vss sky130_fd_pr__nfet_01v8_lvt w=896 l=0.15 nf=128 ad=129.9 pd=933 as=131.9 ps=948 $ r_on 1.04 ohm at tt and 1.95 ohm at ss_hot with a 0.38 v common mode
+xsw1n outn g1 xb vss sky130_fd_pr__nfet_01v8_lvt w=896 l=0.15 nf=128 ad=129.9 pd=933 as=131.9 ps=948 $ same as its outp twin
+xsw3p outp g3 xb vss sky130_fd_pr__nfet_01v8_lvt w=896 l=0.15 nf=128 ad=129.9 pd=933 as=131.9 ps=948 $ as xsw1p
+xsw3n outn g3 xa vss sky130_fd_pr__nfet_01v8_lvt w=896 l=0.15 nf=128 ad=129.9 pd=933 as=131.9 ps=948 $ as xsw1p
 
-* path 2, top plate on the outn side
-xsw2p outp ph2 path2_p vss sky130_fd_pr__nfet_01v8_lvt w=896 l=0.15 nf=128 ad=129.9 pd=933 as=131.9 ps=948 $ as path 1
-xsw2n outn ph2 path2_n vss sky130_fd_pr__nfet_01v8_lvt w=896 l=0.15 nf=128 ad=129.9 pd=933 as=131.9 ps=948 $ as path 1
-xcap2 path2_n path2_p sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=111 mf=111 $ as path 1
+* capacitor y, likewise in ph2 and ph4
+xsw2p outp g2 ya vss sky130_fd_pr__nfet_01v8_lvt w=896 l=0.15 nf=128 ad=129.9 pd=933 as=131.9 ps=948 $ as xsw1p
+xsw2n outn g2 yb vss sky130_fd_pr__nfet_01v8_lvt w=896 l=0.15 nf=128 ad=129.9 pd=933 as=131.9 ps=948 $ as xsw1p
+xsw4p outp g4 yb vss sky130_fd_pr__nfet_01v8_lvt w=896 l=0.15 nf=128 ad=129.9 pd=933 as=131.9 ps=948 $ as xsw1p
+xsw4n outn g4 ya vss sky130_fd_pr__nfet_01v8_lvt w=896 l=0.15 nf=128 ad=129.9 pd=933 as=131.9 ps=948 $ as xsw1p
 
-* path 3, top plate on the outp side
-xsw3p outp ph3 path3_p vss sky130_fd_pr__nfet_01v8_lvt w=896 l=0.15 nf=128 ad=129.9 pd=933 as=131.9 ps=948 $ as path 1
-xsw3n outn ph3 path3_n vss sky130_fd_pr__nfet_01v8_lvt w=896 l=0.15 nf=128 ad=129.9 pd=933 as=131.9 ps=948 $ as path 1
-xcap3 path3_p path3_n sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=111 mf=111 $ as path 1
-
-* path 4, top plate on the outn side
-xsw4p outp ph4 path4_p vss sky130_fd_pr__nfet_01v8_lvt w=896 l=0.15 nf=128 ad=129.9 pd=933 as=131.9 ps=948 $ as path 1
-xsw4n outn ph4 path4_n vss sky130_fd_pr__nfet_01v8_lvt w=896 l=0.15 nf=128 ad=129.9 pd=933 as=131.9 ps=948 $ as path 1
-xcap4 path4_n path4_p sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=111 mf=111 $ as path 1
+* each capacitor is two halves of opposite orientation, so its bottom-plate parasitic splits evenly
+xcapx1 xa xb sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=111 mf=111 $ 400 pf a capacitor sets the skirt against 25 ohm
+xcapx2 xb xa sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=111 mf=111 $ as xcapx1
+xcapy1 ya yb sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=111 mf=111 $ as xcapx1
+xcapy2 yb ya sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=111 mf=111 $ as xcapx1
 
 * wire loads
-cwire_outp outp vss 140f $ trunk along the four paths, 1.4 mm at 0.1 ff/um
-cwire_outn outn vss 140f $ trunk along the four paths, 1.4 mm at 0.1 ff/um
+cwire_outp outp vss 140f $ trunk along the switch row, 1.4 mm at 0.1 ff/um
+cwire_outn outn vss 140f $ same
 
 * The kit's mim model has no bottom plate to substrate, so it is added here
-* from metal 3 over field (1e5 um2 at 12.4 af/um2).
-cwire_path1_n path1_n vss 1.24p
-cwire_path2_p path2_p vss 1.24p
-cwire_path3_n path3_n vss 1.24p
-cwire_path4_p path4_p vss 1.24p
+* from metal 3 over field (1e5 um2 at 12.4 af/um2 a half).
+cwire_xa xa vss 1.24p
+cwire_xb xb vss 1.24p
+cwire_ya ya vss 1.24p
+cwire_yb yb vss 1.24p
 
 .ends npath

@@ -29,9 +29,7 @@ xoqb x qb vdd vss quad_gen_inv wn=2 wp=4 $ same
 
 .subckt quad_gen_driver a b ph vdd vss
 xg a b n0 vdd vss quad_gen_nand2
-x1 n0 n1 vdd vss quad_gen_inv wn=24 wp=48 nf=4 $ fan-out about 4
-x2 n1 n2 vdd vss quad_gen_inv wn=72 wp=220 nf=32 $ fan-out about 3.5, fast enough that x3 sees sharp inputs
-x3 n2 ph vdd vss quad_gen_inv wn=220 wp=800 nf=112 $ 20-80% under 50 ps into 3 pf at ss_hot
+x1 n0 ph vdd vss quad_gen_inv wn=24 wp=48 nf=4 $ drives the run and the first stage in npath
 .ends
 
 .subckt quad_gen vdd vss clk_lo2 ph1 ph2 ph3 ph4
@@ -65,7 +63,7 @@ xd2 qbbuf ibuf ph2 vdd vss quad_gen_driver
 xd3 ibbuf qbbuf ph3 vdd vss quad_gen_driver
 xd4 qbuf ibbuf ph4 vdd vss quad_gen_driver
 
-* run to the switches, about 1.5 mm of metal 3 at 0.1 fF/um
+* run to the last driver stages beside the switches, about 1.5 mm of metal 3 at 0.1 fF/um
 cwire_ph1 ph1 vss 150f
 cwire_ph2 ph2 vss 150f
 cwire_ph3 ph3 vss 150f

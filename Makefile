@@ -1,5 +1,6 @@
 PYTHON ?= python3
 KIT_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+KIT_VERILOG = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 SEQUENCER_PORTS = vdd vss clk_fs rst_n mode1 mode0 data_up data_dn up dn
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -8,12 +9,12 @@ export PYTHONPATH := $(CURDIR)/python
 # yosys-abc hangs with a long TMPDIR
 export TMPDIR := /tmp
 
-.PHONY: all build sequencer cases test pytest signoff clean
+.PHONY: all build sequencer cosim cases test pytest signoff clean
 
 all: build
 	signoff sim signoff/rfdac.toml system --corner tt
 
-build: sequencer cases
+build: sequencer cosim cases
 
 sequencer: build/sequencer/sequencer.spice
 
@@ -22,6 +23,14 @@ build/sequencer/sequencer.spice: rtl/sequencer.sv rtl/synth.tcl python/rfdac/gat
 	OUT=build/sequencer yosys -q -c rtl/synth.tcl
 	$(PYTHON) -m rfdac.gatespice build/sequencer/sequencer.json $(KIT_SPICE) $@ \
 		--top sequencer --ports "$(SEQUENCER_PORTS)"
+
+# the gate netlist as logic for the long benches, with the kit's functional cell models
+cosim: build/cosim/sequencer.vvp
+
+build/cosim/sequencer.vvp: benches/sequencer_cosim.v build/sequencer/sequencer.spice
+	mkdir -p build/cosim
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s sequencer_cosim -o $@ benches/sequencer_cosim.v \
+		build/sequencer/sequencer.v $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
 
 cases: build/cases/rejection_codes.txt
 

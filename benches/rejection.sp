@@ -3,8 +3,6 @@ rejection: bench data with images at fc and fc -/+ 50 MHz
 .param ts={1/578.56e6}
 .param tlo2={ts/1.5}
 .param skew=27.3p
-.include design/rfdac.spice
-.include tests/cases/rejection_sources.spice
 
 vdd vdd 0 {vdd}
 
@@ -13,15 +11,10 @@ rclk_fs clk_fs_source clk_fs 50
 vclk_lo2 clk_lo2_source 0 pulse(0 {vdd} {0.5n+3*tlo2-skew} 50p 50p {tlo2/2-50p} {tlo2})
 rclk_lo2 clk_lo2_source clk_lo2 50
 
-* reset for two cycles, then bench data
-vrst_n rst_n_source 0 pwl(0 0 {0.5n+2.5*ts} 0 {0.5n+2.5*ts+50p} {vdd})
-rrst_n rst_n_source rst_n 50
-rmode1 mode1 0 50
-rmode0 mode0 0 50
-rdata_up data_up_source data_up 50
-rdata_dn data_dn_source data_dn 50
-
-xdut vdd 0 clk_fs clk_lo2 rst_n mode1 mode0 data_up data_dn outp outn test rfdac
+* sequencer output stage; the codes come from the logic run on the bench's pins: reset, then bench data
+vlogic vlogic 0 {vdd}
+xsequencer vlogic clk_fs up_logic dn_logic up dn sequencer_outputs
+xdut vdd 0 clk_fs clk_lo2 up dn outp outn test rfdac_analog
 
 rload outp outn 100
 cload_p outp 0 1p

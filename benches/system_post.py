@@ -1,6 +1,5 @@
 """Carrier, supply power, detector error, edge offset and common mode of the system bench."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -8,14 +7,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 import numpy as np  # noqa: E402
 
-from rfdac import PERIOD_S, spectrum, waveform  # noqa: E402
+from rfdac import PERIOD_S, TS_S, spectrum  # noqa: E402
 
-FULL_END_S = 330e-9
-HALF_END_S = 660e-9
-ZERO_END_S = 990e-9
+FULL_END_S = 290e-9
+HALF_END_S = 580e-9
+ZERO_END_S = 870e-9
 CARRIER_PERIODS = 12
-READING_S = 20e-9
-PHASES = ["v(xdut.ph1)", "v(xdut.ph2)", "v(xdut.ph3)", "v(xdut.ph4)"]
+# two periods of the half-density pattern, so its ripple averages out
+READING_S = 16 * TS_S
+PHASES = ["v(xdut.xnpath.g1)", "v(xdut.xnpath.g2)", "v(xdut.xnpath.g3)", "v(xdut.xnpath.g4)"]
 GATES = [("v(xdut.xdac.swa_p)", "v(xdut.xdac.swa_n)"), ("v(xdut.xdac.swb_p)", "v(xdut.xdac.swb_n)")]
 
 
@@ -68,15 +68,3 @@ def measure(record, vdd):
     figures["vcm_v"] = spectrum.mean_between(time, (outp + outn) / 2, full_start, window_stop)
     return figures
 
-
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    names = ["v(outp)", "v(outn)", "v(test)", "i(vdd)"] + PHASES + [n for pair in GATES for n in pair]
-    record = waveform.read(folder / "system.txt", names)
-    for name, value in measure(record, vdd).items():
-        print(f"{name} = {value:.6g}")
-
-
-if __name__ == "__main__":
-    main()

@@ -55,3 +55,24 @@ def test_real_kit_has_the_flip_flop_order():
     path = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     orders = gatespice.kit_port_orders(path)
     assert orders["sky130_fd_sc_hd__dfrtp_1"][:3] == ["CLK", "D", "RESET_B"]
+
+
+def test_kit_subckt_takes_one_whole_cell(tmp_path):
+    (tmp_path / "kit.spice").write_text(KIT)
+    text = gatespice.kit_subckt(tmp_path / "kit.spice", "sky130_fd_sc_hd__dfrtp_1")
+    assert text.splitlines()[0].startswith(".subckt sky130_fd_sc_hd__dfrtp_1")
+    assert text.splitlines()[1] == "+ Q"
+    assert text.splitlines()[-1] == ".ends"
+    assert "inv_1" not in text
+
+
+def test_kit_subckt_missing_cell_fails(tmp_path):
+    (tmp_path / "kit.spice").write_text(KIT)
+    with pytest.raises(ValueError):
+        gatespice.kit_subckt(tmp_path / "kit.spice", "sky130_fd_sc_hd__buf_1")
+
+
+def test_kit_subckt_without_ends_fails(tmp_path):
+    (tmp_path / "kit.spice").write_text(".subckt sky130_fd_sc_hd__buf_1 A X\nx1 A X inv\n")
+    with pytest.raises(ValueError):
+        gatespice.kit_subckt(tmp_path / "kit.spice", "sky130_fd_sc_hd__buf_1")

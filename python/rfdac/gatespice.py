@@ -24,6 +24,19 @@ def kit_port_orders(spice_path):
     return orders
 
 
+def kit_subckt(spice_path, name):
+    """Text of one cell's subcircuit, from its .subckt line to its .ends."""
+    lines = Path(spice_path).read_text().splitlines()
+    for start, line in enumerate(lines):
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
+            for stop in range(start + 1, len(lines)):
+                if lines[stop].lower().startswith(".ends"):
+                    return "\n".join(lines[start:stop + 1]) + "\n"
+            raise ValueError(f"{name} has no .ends in {spice_path}")
+    raise ValueError(f"{name} is not in {spice_path}")
+
+
 def spice_name(name):
     name = re.sub(r"\[(\d+)\]", r"\1", name)
     name = re.sub(r"[^A-Za-z0-9_]", "_", name)

@@ -1,12 +1,16 @@
-"""Rejection at fc -/+ 50 MHz as H = V/D, with D the applied code spectrum held for Ts."""
+"""Rejection bench: the whole circuit on bench data, with rejection at fc -/+ 50 MHz as H = V/D.
 
-import os
+D is the applied code spectrum held for Ts.
+"""
+
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from rfdac import FC_HZ, TS_S, bitstreams, spectrum, waveform  # noqa: E402
+import whole_circuit  # noqa: E402
+from rfdac import FC_HZ, TS_S, bitstreams, command_bench, spectrum, waveform  # noqa: E402
 
 # the sequencer and the DAC's retiming put the codes on the outputs about two samples after
 # the sequencer samples them; only magnitudes are used, so this shift moves the window only
@@ -30,13 +34,18 @@ def measure(record, codes):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    root = Path(__file__).resolve().parents[1]
+    root = command_bench.ROOT
     codes = waveform.read_codes(root / "tests/cases/rejection_codes.txt")
+    folder = whole_circuit.run(root / "benches/rejection.sp", root / "tests/cases/rejection_pins.txt",
+                               bitstreams.REJECTION_STOP_S, "rejection")
     record = waveform.read(folder / "rejection.txt", ["v(outp)", "v(outn)"])
     for name, value in measure(record, codes).items():
         print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (command_bench.BenchError, waveform.WaveformError, ValueError) as error:
+        print(f"rejection: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -5,6 +5,8 @@ quad_gen phases into the filter switches
 
 vsup vdd 0 {vdd}
 vss vss 0 0
+* ammeter for the stages in npath, which share the supply
+vmeter vdd vdd_npath 0
 
 * clk_lo2 through 50 ohm, 50 ps edges
 vclk clk_src 0 pulse(0 {vdd} 0.2n 50p 50p {tck/2-50p} {tck})
@@ -14,25 +16,27 @@ xdut vdd vss clk_lo2 ph1 ph2 ph3 ph4 quad_gen
 
 * the filter as load, both sides held at its common mode
 vcm cm 0 0.38
-xfilter vdd vss cm cm ph1 ph2 ph3 ph4 npath
+xfilter vdd_npath vss cm cm ph1 ph2 ph3 ph4 npath
 
 * threshold probe, one 7 um finger of the switch at the same common mode and body
-* vth is the gate voltage above cm at 100 nA x W/L with 50 mV across the channel
-vgt gt 0 0.8
+* vth is the gate voltage above cm at 100 nA x W/L with 50 mV across the channel.
+* The gate ramps slowly during the transient, because a dc sweep of the whole deck
+* falls into gmin stepping at every point at the cold corners.
+vgt gt 0 pwl(0 0.5 27.7n 1.4)
 vdt dt 0 0.43
 xvt dt gt cm vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.6 ps=14.6
 
 .control
-dc vgt 0.3 1.5 1m
-meas dc vgon when i(vdt)=-4.667u
+save v(clk_lo2) v(vdd) i(vsup) i(vmeter) i(vdt) v(gt) v(xfilter.g1) v(xfilter.g2) v(xfilter.g3) v(xfilter.g4)
+
+* twelve lo periods, measured over the last four
+tran 2p 27.7n 0 5p
+meas tran vgon find v(gt) when i(vdt)=-4.667u
 let vth = vgon - 0.38
 let lvl = vgon
 set lvl = "$&lvl"
 echo "switch_vth_v = $&vth"
 echo "conduction_level_v = $lvl"
-
-* twelve lo periods, measured over the last four
-tran 2p 27.7n 0 5p
 let t0 = 18.5n
 set t0 = "$&t0"
 meas tran vsupply find v(vdd) at=1n
@@ -142,5 +146,8 @@ echo "lo_fall_to_boundary_ps = $&lo_fall"
 meas tran isup avg i(vsup) from=$t0 to=27.7n
 let pwr = -isup*vsupply*1e3
 echo "quad_gen_mw = $&pwr"
+meas tran istages avg i(vmeter) from=$t0 to=27.7n
+let pstages = istages*vsupply*1e3
+echo "npath_stages_mw = $&pstages"
 .endc
 .end

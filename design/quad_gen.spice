@@ -27,9 +27,24 @@ xoq xb q vdd vss quad_gen_inv wn=2 wp=4 $ drives a transmission gate and a polar
 xoqb x qb vdd vss quad_gen_inv wn=2 wp=4 $ same
 .ends
 
+* phase gate and the light stage that drives the run
 .subckt quad_gen_driver a b ph vdd vss
 xg a b n0 vdd vss quad_gen_nand2
 x1 n0 ph vdd vss quad_gen_inv wn=24 wp=48 nf=4 $ drives the run and the first stage in npath
+.ends
+
+* run to the driver stages beside the switches, 1.5 mm of 3 um metal 3 in four segments
+* at 0.11 ff/um, so 23 ohm and 165 ff
+.subckt quad_gen_run near far vss
+rseg1 near m1 sky130_fd_pr__res_generic_m3 w=3 l=375
+rseg2 m1 m2 sky130_fd_pr__res_generic_m3 w=3 l=375
+rseg3 m2 m3 sky130_fd_pr__res_generic_m3 w=3 l=375
+rseg4 m3 far sky130_fd_pr__res_generic_m3 w=3 l=375
+cwire_near near vss 20.6f
+cwire_m1 m1 vss 41.3f
+cwire_m2 m2 vss 41.3f
+cwire_m3 m3 vss 41.3f
+cwire_far far vss 20.6f
 .ends
 
 .subckt quad_gen vdd vss clk_lo2 ph1 ph2 ph3 ph4
@@ -58,14 +73,14 @@ xbq qb qbuf vdd vss quad_gen_inv wn=3 wp=6 $ same
 xbqb q qbbuf vdd vss quad_gen_inv wn=3 wp=6 $ same
 
 * phases in time order
-xd1 ibuf qbuf ph1 vdd vss quad_gen_driver
-xd2 qbbuf ibuf ph2 vdd vss quad_gen_driver
-xd3 ibbuf qbbuf ph3 vdd vss quad_gen_driver
-xd4 qbuf ibbuf ph4 vdd vss quad_gen_driver
+xd1 ibuf qbuf s1 vdd vss quad_gen_driver
+xd2 qbbuf ibuf s2 vdd vss quad_gen_driver
+xd3 ibbuf qbbuf s3 vdd vss quad_gen_driver
+xd4 qbuf ibbuf s4 vdd vss quad_gen_driver
 
-* run to the last driver stages beside the switches, about 1.5 mm of metal 3 at 0.1 fF/um
-cwire_ph1 ph1 vss 150f
-cwire_ph2 ph2 vss 150f
-cwire_ph3 ph3 vss 150f
-cwire_ph4 ph4 vss 150f
+* runs of equal length
+xr1 s1 ph1 vss quad_gen_run
+xr2 s2 ph2 vss quad_gen_run
+xr3 s3 ph3 vss quad_gen_run
+xr4 s4 ph4 vss quad_gen_run
 .ends

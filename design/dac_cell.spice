@@ -34,11 +34,27 @@ xoq xb q vdd vss dac_cell_inv wn=2 wp=4 $ as quad_gen_latch
 xoqb x qb vdd vss dac_cell_inv wn=2 wp=4 $ as quad_gen_latch
 .ends
 
-* phase driver stages scaled to the lighter switch gate, with early falls so that a pair crosses low
+* copy of the phase run from quad_gen to npath
+.subckt dac_cell_run near far vss
+rseg1 near m1 sky130_fd_pr__res_generic_m3 w=3 l=375
+rseg2 m1 m2 sky130_fd_pr__res_generic_m3 w=3 l=375
+rseg3 m2 m3 sky130_fd_pr__res_generic_m3 w=3 l=375
+rseg4 m3 far sky130_fd_pr__res_generic_m3 w=3 l=375
+cwire_near near vss 20.6f
+cwire_m1 m1 vss 41.3f
+cwire_m2 m2 vss 41.3f
+cwire_m3 m3 vss 41.3f
+cwire_far far vss 20.6f
+.ends
+
+* phase driver path copied up to the run's far end, then stages scaled to the lighter
+* switch gate, with early falls so that a pair crosses low
 .subckt dac_cell_driver in sw vdd vss
 xg in vdd n0 vdd vss dac_cell_nand2
-x1 n0 n1 vdd vss dac_cell_inv wn=16 wp=28 nf=2 $ fan-out about 3
-x2 n1 n2 vdd vss dac_cell_inv wn=36 wp=94 nf=14 $ strong pull-up, weak pull-down, so the pair crosses near 0.2 v at tt
+x1 n0 n1 vdd vss dac_cell_inv wn=24 wp=48 nf=4 $ as the light stage in quad_gen
+xrun n1 n1f vss dac_cell_run
+x2 n1f n2 vdd vss dac_cell_inv wn=36 wp=94 nf=14 $ strong pull-up, weak pull-down, so the pair crosses near 0.2 v at tt
+xpad n1f spare vdd vss dac_cell_inv wn=44 wp=146 nf=18 $ with x2 loads the run as the first npath stage does
 x3 n2 sw vdd vss dac_cell_inv wn=110 wp=230 nf=32 $ about 1 pf of switch gate
 .ends
 

@@ -53,7 +53,7 @@ cwire_far far vss 20.6f
 xg in vdd n0 vdd vss dac_cell_nand2
 x1 n0 n1 vdd vss dac_cell_inv wn=24 wp=48 nf=4 $ as the light stage in quad_gen
 xrun n1 n1f vss dac_cell_run
-x2 n1f n2 vdd vss dac_cell_inv wn=36 wp=94 nf=14 $ strong pull-up, weak pull-down, so the pair crosses near 0.2 v at tt
+x2 n1f n2 vdd vss dac_cell_inv wn=36 wp=94 nf=14 $ strong pull-up, weak pull-down, so the pair crosses low (0.33 v at tt)
 xpad n1f spare vdd vss dac_cell_inv wn=44 wp=146 nf=18 $ with x2 loads the run as the first npath stage does
 x3 n2 sw vdd vss dac_cell_inv wn=110 wp=230 nf=32 $ about 1 pf of switch gate
 .ends

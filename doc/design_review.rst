@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work. Each finding below is named by its number in that review, with the fix that the design carries and the bench or test that covers it. Benches named here are in ``signoff/rfdac.toml`` and run at tt, ss_cold, ss_hot and ff_cold.
+The plan was reviewed before design work (R1 to R9), the first transistor-level landing was reviewed against it (R10 to R17), and the revised plan was reviewed once more (R18 to R23). Each finding below is named by its number in that review, with the fix that the design carries and the bench or test that covers it. Benches named here are in ``signoff/rfdac.toml`` and run at tt, ss_cold, ss_hot and ff_cold; those in ``signoff/crossed.toml`` run at the six crossed corners.
 
 .. list-table::
    :header-rows: 1
@@ -45,7 +45,7 @@ The plan was reviewed before design work. Each finding below is named by its num
    * - R7
      - The simulation cost was underestimated, and an extracted core with every finger would pass the run limit.
      - high
-     - Whole-circuit decks save only the nodes their figures need. The extracted core will be simulated with merged devices once it is drawn.
+     - Whole-circuit decks save only the nodes their figures need, and the sequencer runs as logic in them (R23). The extracted core will be simulated with merged devices once it is drawn.
      - CPU time of the system bench at tt, recorded with the results. The layout is still to come.
    * - R8
      - The noise-floor estimate was 17 dB optimistic.
@@ -57,3 +57,73 @@ The plan was reviewed before design work. Each finding below is named by its num
      - medium
      - Every MOSFET carries junction areas and perimeters, and the budgets use 3.5 pF per side.
      - The carrier rows, on schematics with ad, as, pd and ps.
+   * - R10
+     - The code transfer from the sequencer into the DAC's retiming flip-flops had no stated launch and capture edges and no margin row.
+     - low
+     - The sequencer launches on rising clk_fs edge k and the retiming captures on edge k+1. The ``retime`` bench runs the transistor-level sequencer into the DAC's clock path and retiming.
+     - ``retime`` bench, project rows ``retime_setup`` and ``retime_hold`` (at least 100 ps) at every corner and crossing. The check against the routed clock tree waits for the flow.
+   * - R11
+     - A capacitance-only extraction with merged devices hides the metal resistance of the filter paths.
+     - medium
+     - The main straps of each path are kit metal resistors in the schematic, so the simulated netlist keeps them.
+     - Still to come with the drawn core: the path-resistance row on the ``npath`` bench.
+   * - R12
+     - Four separate filter capacitors pass a slow differential input, so the filter had pass bands at DC and 2fc as wide as the one at fc.
+     - high
+     - Two 400 pF capacitors, each connected in one phase and reversed in the opposite phase. The four-capacitor result is kept in the design failures.
+     - ``npath`` bench transfer at 1 MHz and at 2fc relative to fc (project rows, at least 20 dB below fc).
+   * - R13
+     - Phase lines of 1.5 mm carrying the switch load cannot meet the 50 ps edge and the power row together.
+     - high
+     - The last two driver stages of each phase sit in ``npath`` beside their switch pair. Each 1.5 mm run from quad_gen is a light metal-3 line, drawn in the schematic as kit metal resistors with wire capacitance, and the DAC's clock path copies the light stage and the run.
+     - ``quad_gen`` bench (``phase_edge`` at ss_cold and ss_hot) and ``supply_power`` at tt.
+   * - R14
+     - Each DAC half was one mismatch draw, because ``m`` copies without ``mult`` share one draw.
+     - medium
+     - Every ``m`` copy carries ``mult`` of the same value.
+     - The DAC mismatch rows at six fixed-seed samples.
+   * - R15
+     - The DAC stack and the clk_lo2 input buffer fail at crossed corners that the supply, temperature and passive ranges allow.
+     - medium
+     - The crossings are kept in ``signoff/crossed.toml`` with the dac, quad_gen, npath and retime benches and the rows that failed there.
+     - Rows of ``signoff/crossed.toml``; the misses stand in ``signoff/pending``.
+   * - R16
+     - CI had too little time margin, and machines differ by three times in ngspice speed.
+     - high
+     - Shorter whole-circuit decks, the sequencer as logic in them (R23), and the CPU time of ``.ci/run`` and of the slowest bench recorded in the README at every landing.
+     - CPU time of ``.ci/run``, printed at its end and recorded in the README.
+   * - R17
+     - The test-pin reading window was not a whole number of pattern periods.
+     - low
+     - Readings average over two periods of the half-density pattern (16 Ts).
+     - ``detector_error`` row; ``benches/system_post.py``.
+   * - R18
+     - The switch could not be widened within the power row, because the phase drivers took 2.5 times the gate power.
+     - high
+     - Drivers moved to the switches (R13), quad_gen budgeted at 24 mW with its wiring.
+     - ``quad_gen.quad_gen_mw`` and ``supply_power`` at tt.
+   * - R19
+     - The locked ss_hot has resistors and capacitors high, the filter's best case. Slow, hot and low is its worst and was run nowhere.
+     - medium
+     - The whole-circuit rejection bench runs at ss_hot_low in ``signoff/crossed.toml``.
+     - ``rejection_low`` and ``rejection_high`` in ``signoff/crossed.toml``.
+   * - R20
+     - A CPU budget in minutes means little when machines differ by three times.
+     - medium
+     - The budget is stated against the time of the landed tt system run on the same machine, which the README records with the CPU time of ``.ci/run``.
+     - The README's CI figures.
+   * - R21
+     - Path resistance cannot come from a capacitance-only extraction, and a narrowed strap passes DRC and LVS.
+     - medium
+     - As R11. The planted layout fault is planned as a narrowed strap.
+     - Still to come with the drawn core.
+   * - R22
+     - Pattern segments of 230 ns in the system bench broke the settling rule.
+     - low
+     - 290 ns a pattern: five time constants and twelve common periods.
+     - ``carrier`` and ``detector_error`` rows.
+   * - R23
+     - The sequencer at transistor level took four fifths of every whole-circuit run.
+     - high
+     - The whole-circuit benches run the gate netlist in d_cosim with Icarus on the bench's pins, then the analog blocks behind the kit's buffer cells on up and dn. The sequencer's function stays at transistor level in ``sequencer_gates`` at every corner, its timing in ``retime``, and its supply power in a short transistor-level deck that the system bench adds.
+     - CPU time of the system and rejection benches; ``sequencer_gates``, ``retime_setup``, ``retime_hold`` and ``supply_power``.

@@ -41,3 +41,18 @@ Retiming on the falling edge
 
 DAC bench integration
    Trapezoidal integration rang between the bench ammeters and the output capacitance, a fixed 7.5 mA step threshold was wrong at the other corners' full scale, and gate feedthrough glitches were taken for current steps. The ``dac`` bench now uses gear integration, a threshold at half the measured levels, and steps anchored on the gate crossings.
+
+Sequencer in d_cosim inside the analog run
+   With the gate netlist in d_cosim inside the whole-circuit deck, the system bench still took 21 CPU-minutes at tt, about 60% of the transistor-level sequencer's run. Any XSPICE event node that feeds the analog run (an analog-to-digital bridge on clk_fs, or a digital source behind a digital-to-analog bridge) about doubled the time points: a 120 ns cut took 20,865 points against 9,460 with up and dn from pulse sources. The logic only reads the pins, so it now runs first in its own d_cosim deck on the bench's pins, and its codes drive the kit's buffer cells in the analog run as PWL sources. The system bench then took 10.9 CPU-minutes at tt with 66,313 points.
+
+Phase-threshold sweep in the quad_gen bench
+   The bench took the switch threshold from a DC sweep of a probe device, which solved the whole deck at every point and fell into gmin stepping at fs_cold and ff_cold_high (over 5 minutes a corner). The threshold now comes from a slow gate ramp on the probe during the transient, and each corner runs in about 10 s.
+
+Phase runs slowing the switch-gate edges
+   With each phase's 1.5 mm run drawn as metal-3 resistance (36 ohm at ss_hot with resistors high at 125 C), the 20-80% edge at ss_hot went from 49.4 to 50.7 ps. The run was widened from 2 to 3 um and the first npath stage given more drive, which leaves 50.19 ps (``quad_gen`` bench, ss_hot), still 0.19 ps over.
+
+Edge offset drifting over the corners
+   Once the phase runs and the stages at the switches were in place, the DAC's clock path no longer copied the phase path, and the edge offset ran from -39 ps (ff_cold) to -107 ps (ss_cold) at a 27.3 ps skew (``retime`` bench). The DAC drivers now copy quad_gen's light stage and the run, with a dummy load for the first npath stage, which brings the spread over the four corners to about 14 ps. The skew became -18 ps (clk_lo2 lags clk_fs).
+
+Single-ended clk_lo2 pin into a differential pair
+   An AC-coupled pin against a fixed reference did not give a symmetric clock pair. With one pin the pair's common mode follows the input, and charging the tail capacitance kicks both outputs one way on the rising edge and the other way on the falling edge. The ck and ckb rising delays differed by 33 ps at tt and 100 ps at sf_cold, and the stage did not toggle at ss_cold and fs_cold with its tail mirror in triode. The CMOS input buffer was kept.

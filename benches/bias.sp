@@ -5,13 +5,13 @@ vload vload 0 {vdd}
 xdut vdd 0 pbias pcas pdet bias
 
 * dac unit at the output common mode
-xsource src pbias vload vload sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcascode out pcas src vload sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsource src pbias vload vload sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xcascode out pcas src src sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
 vout out 0 0.4
 
 * dac unit at the highest output
-xsource_peak src_peak pbias vload vload sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcascode_peak out_peak pcas src_peak vload sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsource_peak src_peak pbias vload vload sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xcascode_peak out_peak pcas src_peak src_peak sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
 vpeak out_peak 0 0.6
 
 * detector unit
@@ -19,7 +19,7 @@ xdetector det pdet vload vload sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16
 vdet det 0 0.6
 
 * r_l as in dac_cell, 40 strips of 1.41 x 7.7 um
-xload rl 0 0 sky130_fd_pr__res_high_po w=1.41 l=7.7 m=40
+xload rl 0 0 sky130_fd_pr__res_high_po w=1.41 l=7.7 m=40 mult=40
 iload 0 rl 1m
 
 .control
@@ -28,7 +28,7 @@ op
 let iref = @m.xdut.xm1.msky130_fd_pr__pfet_01v8[id]*1e6
 let power = -i(vdd)*v(vdd)*1e6
 let margin = (v(vload) - v(src_peak) - @m.xsource_peak.msky130_fd_pr__pfet_01v8[vdsat])*1e3
-let cascode_margin = (v(src_peak) - v(out_peak) - @m.xcascode_peak.msky130_fd_pr__pfet_01v8[vdsat])*1e3
+let cascode_margin = (v(src_peak) - v(out_peak) - @m.xcascode_peak.msky130_fd_pr__pfet_01v8_lvt[vdsat])*1e3
 echo "iref_ua = $&iref"
 echo "bias_uw = $&power"
 echo "pcas_margin_mv = $&margin"

@@ -24,8 +24,8 @@ cfilter_n outn1 0 3.5p
 * unit replicas at the same bias, for the saturation voltages, since the cells' own
 * operating point can leave the retiming latches undecided
 vreplica replica_drain 0 0.9
-xreplica_source replica_mid pbias1 vdd1 vdd1 sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xreplica_cascode replica_drain pcas1 replica_mid vdd1 sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xreplica_source replica_mid pbias1 vdd1 vdd1 sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xreplica_cascode replica_drain pcas1 replica_mid replica_mid sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * copy with its outputs held at the common mode, so that the load resistors' currents
 * cancel in the difference of the two ammeters
@@ -55,7 +55,7 @@ save v(vdd1) v(clk1) v(outp1) v(outn1) i(vsup1) i(vmeter_p) i(vmeter_n) v(pbias1
 * saturation voltages of the unit replicas
 op
 let vdsat_source = @m.xreplica_source.msky130_fd_pr__pfet_01v8[vdsat]
-let vdsat_cascode = @m.xreplica_cascode.msky130_fd_pr__pfet_01v8[vdsat]
+let vdsat_cascode = @m.xreplica_cascode.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 
 * twenty-two clock periods, measured from the fourteenth
 tran 2p 38.03n 0 5p

@@ -8,8 +8,8 @@ vdetector vdet 0 {vdd}
 
 * pdet from the bias cell, dac gates as its other loads
 xbias vbias 0 pbias pcas pdet bias
-cpbias pbias 0 12p
-cpcas pcas 0 12p
+cpbias pbias 0 50p
+cpcas pcas 0 65p
 
 xdut vdet 0 outp outn pdet test detector
 cpad test 0 2p

@@ -43,8 +43,10 @@ x3 n2 sw vdd vss dac_cell_inv wn=110 wp=230 nf=32 $ about 1 pf of switch gate
 .ends
 
 .subckt dac_cell_half vdd pbias pcas swp swn outp outn
-xsource drain pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=375 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 375 bias units, 7.5 ma
-xcascode tail pcas drain vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=375 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 375 cascode units
+* 20 ua on 24 um, so that the source saturates below 0.15 v at every corner
+xsource drain pbias vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 m=375 mult=375 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 375 units of 20 ua, 7.5 ma
+* lvt cascode in an n-well on the half's drain node, so that pcas stays well above vss
+xcascode tail pcas drain drain sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 m=375 mult=375 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 375 units, wider than the source since the lvt saturates higher when hot
 * lvt switches in their own n-well tied to the tail, to keep the tail low enough for the cascode
 xswp outp swp tail tail sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=46 ad=92.8 as=92.8 pd=666.7 ps=666.7 $ tail below 1 v at 7.5 ma with the gate at vss
 xswn outn swn tail tail sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=46 ad=92.8 as=92.8 pd=666.7 ps=666.7 $ same as xswp
@@ -111,8 +113,8 @@ xhalfa vdd pbias pcas swa_p swa_n outp outn dac_cell_half
 xhalfb vdd pbias pcas swb_p swb_n outp outn dac_cell_half
 
 * load resistors, the bias resistor's width so that i r_l tracks
-xrlp outp vss vss sky130_fd_pr__res_high_po w=1.41 l=7.7 m=40 $ 40 segments in parallel, about 51 ohm
-xrln outn vss vss sky130_fd_pr__res_high_po w=1.41 l=7.7 m=40 $ same
+xrlp outp vss vss sky130_fd_pr__res_high_po w=1.41 l=7.7 m=40 mult=40 $ 40 segments in parallel, about 51 ohm
+xrln outn vss vss sky130_fd_pr__res_high_po w=1.41 l=7.7 m=40 mult=40 $ same
 
 * run to the filter, about 400 um of 5 um wide metal 3 at 0.25 fF/um
 cwire_outp outp vss 100f

@@ -5,9 +5,65 @@ xn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf={nf} ad={0.29*wn} as=
 xp out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf={nf} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29*nf)} ps={2*(wp+0.29*nf)}
 .ends
 
+* The pin is ac coupled into two differential stages, so ck and ckb come from outputs that are
+* copies of each other half a period apart, and the divider's i and q edges see the same delay
+* whatever the n/p ratio. The second stage rejects the common-mode kick of the first one's tail,
+* which a single-ended drive makes.
+.subckt quad_gen_input clk ck ckb vdd vss
+
+* gate bias of the first pair, 0.6 vdd
+xrtop vdd vb vss sky130_fd_pr__res_high_po w=0.69 l=50 $ about 24 kohm
+xrbot vb vss vss sky130_fd_pr__res_high_po w=0.69 l=75 $ about 36 kohm
+xcvb vb vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ about 0.5 pf
+
+* ac coupling, a capacitive divider gives about 0.16 v peak to peak
+xcin clk inp sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 0.1 pf
+xcsh inp vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pf
+xrinp inp vb vss sky130_fd_pr__res_high_po w=0.69 l=6 $ about 3 kohm, 3.3 ns
+* the reference side gets the same capacitors, both to vss
+xcref inn vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ as xcin
+xcshn inn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ as xcsh
+xrinn inn vb vss sky130_fd_pr__res_high_po w=0.69 l=6 $ as xrinp
+
+* tail bias
+xrbias vdd nb vss sky130_fd_pr__res_high_po w=0.69 l=54 $ about 26 kohm, 40 ua
+xnbd nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror diode
+xnt1 tail1 nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ five times the diode
+xnt2 tail2 nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same
+
+* first pair, the whole tail steers within 0.15 v
+xn1a da inp tail1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 0.1 v overdrive at half the tail
+xn1b db inn tail1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same as xn1a
+xr1a vdd da vss sky130_fd_pr__res_high_po w=0.69 l=8.2 $ about 4 kohm, so the second tail sits low enough for a wide swing
+xr1b vdd db vss sky130_fd_pr__res_high_po w=0.69 l=8.2 $ same as xr1a
+
+* second pair
+xn2a ea da tail2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as xn1a
+xn2b eb db tail2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as xn1a
+xr2a vdd ea vss sky130_fd_pr__res_high_po w=0.69 l=10.3 $ about 5 kohm, 1 v swing into the sense inverters
+xr2b vdd eb vss sky130_fd_pr__res_high_po w=0.69 l=10.3 $ same as xr2a
+
+* sense inverters, ac coupled and held at their threshold by a shorted replica
+xrep vm vm vdd vss quad_gen_inv wn=1.5 wp=3 $ same size as the sense inverters
+xcsa ea sa sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 0.1 pf, ten times the sense gate
+xcsb eb sb sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ same as xcsa
+xrsa sa vm vss sky130_fd_pr__res_high_po w=0.69 l=40 $ about 19 kohm, 2 ns
+xrsb sb vm vss sky130_fd_pr__res_high_po w=0.69 l=40 $ same as xrsa
+xsa sa fa vdd vss quad_gen_inv wn=1.5 wp=3
+xsb sb fb vdd vss quad_gen_inv wn=1.5 wp=3
+
+* equal chains to the clock pair
+xa2 fa ga vdd vss quad_gen_inv wn=2.5 wp=5
+xa3 ga ckb vdd vss quad_gen_inv wn=4 wp=12 $ four latch gates and half the cross pair
+xb2 fb gb vdd vss quad_gen_inv wn=2.5 wp=5
+xb3 gb ck vdd vss quad_gen_inv wn=4 wp=12 $ as xa3
+xca ck ckb vdd vss quad_gen_inv wn=0.6 wp=1.2 $ small cross pair pulls ck and ckb into step
+xcb ckb ck vdd vss quad_gen_inv wn=0.6 wp=1.2 $ same
+.ends
+
 * input a sits at the top of the stack and triggers every rise
 .subckt quad_gen_nand2 a b out vdd vss
-xna out a mid vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ weak pull-down delays each phase rise, which sets the hand-over
+xna out a mid vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ weak pull-down delays each phase rise more at high temperature
 xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ same as xna
 xpa out a vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.6 ps=14.6 $ weak pull-up, a stronger one opens a gap at ss_cold
 xpb out b vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.6 ps=14.6 $ same as xpa
@@ -28,9 +84,16 @@ xoqb x qb vdd vss quad_gen_inv wn=2 wp=4 $ same
 .ends
 
 * phase gate and the light stage that drives the run
-.subckt quad_gen_driver a b ph vdd vss
+* The light stage pulls down through a device biased at a fixed share of vdd, so each phase
+* falls later where the switch threshold is high and vdd low, and the hand-over follows the
+* conduction level.
+.subckt quad_gen_driver a b ph vb vdd vss
 xg a b n0 vdd vss quad_gen_nand2
-x1 n0 ph vdd vss quad_gen_inv wn=24 wp=48 nf=4 $ drives the run and the first stage in npath
+* the resistor delays the pull-up gate, and so every rise, by much the same time at every corner
+xrp n0 gp sky130_fd_pr__res_generic_po w=1 l=4
+xp1 ph gp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=4 ad=13.92 as=13.92 pd=98.32 ps=98.32 $ drives the run and the first stage in npath
+xn1 ph n0 ns vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32 $ same
+xns ns vb vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=10 ad=34.8 as=34.8 pd=245.8 ps=245.8 $ starves the fall at high threshold
 .ends
 
 * run to the driver stages beside the switches, 1.5 mm of 3 um metal 3 in four segments
@@ -49,18 +112,8 @@ cwire_far far vss 20.6f
 
 .subckt quad_gen vdd vss clk_lo2 ph1 ph2 ph3 ph4
 
-* input buffer and clock pair
-* run from the pin, about 300 um of metal 3 at 0.1 fF/um
-cwire_clk_lo2 clk_lo2 vss 30f
-xb0 clk_lo2 cin vdd vss quad_gen_inv wn=2 wp=6 $ p/n of 3 balances rise and fall delays at tt
-xb1 cin cb1 vdd vss quad_gen_inv wn=3 wp=9 $ same ratio
-xb2 cb1 ckb vdd vss quad_gen_inv wn=4 wp=12 $ four latch gates and the pair below
-* the transmission gate stands in for the extra inverter on the ckb side
-xbtn cin vdd ct vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ delay of about one inverter
-xbtp cin vss ct vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same
-xb3 ct ck vdd vss quad_gen_inv wn=4 wp=12 $ as xb2
-xca ck ckb vdd vss quad_gen_inv wn=0.6 wp=1.2 $ small cross pair pulls ck and ckb into step
-xcb ckb ck vdd vss quad_gen_inv wn=0.6 wp=1.2 $ same
+* clock input
+xin clk_lo2 ck ckb vdd vss quad_gen_input
 
 * divider, i moves after the rising edge and q after the falling edge
 xm ib i ckb ck q qb vdd vss quad_gen_latch
@@ -72,11 +125,16 @@ xbib i ibbuf vdd vss quad_gen_inv wn=3 wp=6 $ same
 xbq qb qbuf vdd vss quad_gen_inv wn=3 wp=6 $ same
 xbqb q qbbuf vdd vss quad_gen_inv wn=3 wp=6 $ same
 
+* bias of the starving devices
+xrvt vdd vfall vss sky130_fd_pr__res_high_po w=0.69 l=75 $ about 36 kohm
+xrvb vfall vss vss sky130_fd_pr__res_high_po w=0.69 l=125 $ about 60 kohm, 0.62 vdd
+xcvf vfall vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pf against the gate kick
+
 * phases in time order
-xd1 ibuf qbuf s1 vdd vss quad_gen_driver
-xd2 qbbuf ibuf s2 vdd vss quad_gen_driver
-xd3 ibbuf qbbuf s3 vdd vss quad_gen_driver
-xd4 qbuf ibbuf s4 vdd vss quad_gen_driver
+xd1 ibuf qbuf s1 vfall vdd vss quad_gen_driver
+xd2 qbbuf ibuf s2 vfall vdd vss quad_gen_driver
+xd3 ibbuf qbbuf s3 vfall vdd vss quad_gen_driver
+xd4 qbuf ibbuf s4 vfall vdd vss quad_gen_driver
 
 * runs of equal length
 xr1 s1 ph1 vss quad_gen_run

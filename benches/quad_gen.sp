@@ -81,15 +81,16 @@ echo "handover_23_ps = $&h23"
 echo "handover_34_ps = $&h34"
 echo "handover_41_ps = $&h41"
 
-* 20-80% edges at the switch gates
-meas tran a1 trig v(xfilter.g1) val=$l20 rise=1 from=$t0 targ v(xfilter.g1) val=$l80 rise=1 from=$t0
-meas tran a2 trig v(xfilter.g2) val=$l20 rise=1 from=$t0 targ v(xfilter.g2) val=$l80 rise=1 from=$t0
-meas tran a3 trig v(xfilter.g3) val=$l20 rise=1 from=$t0 targ v(xfilter.g3) val=$l80 rise=1 from=$t0
-meas tran a4 trig v(xfilter.g4) val=$l20 rise=1 from=$t0 targ v(xfilter.g4) val=$l80 rise=1 from=$t0
-meas tran b1 trig v(xfilter.g1) val=$l80 fall=1 from=$t0 targ v(xfilter.g1) val=$l20 fall=1 from=$t0
-meas tran b2 trig v(xfilter.g2) val=$l80 fall=1 from=$t0 targ v(xfilter.g2) val=$l20 fall=1 from=$t0
-meas tran b3 trig v(xfilter.g3) val=$l80 fall=1 from=$t0 targ v(xfilter.g3) val=$l20 fall=1 from=$t0
-meas tran b4 trig v(xfilter.g4) val=$l80 fall=1 from=$t0 targ v(xfilter.g4) val=$l20 fall=1 from=$t0
+* 20-80% edges at the switch gates, each rise after its fall and each fall after its rise,
+* so that no edge is caught halfway at t0
+meas tran a1 trig v(xfilter.g1) val=$l20 rise=1 from=$&f1 targ v(xfilter.g1) val=$l80 rise=1 from=$&f1
+meas tran a2 trig v(xfilter.g2) val=$l20 rise=1 from=$&f2 targ v(xfilter.g2) val=$l80 rise=1 from=$&f2
+meas tran a3 trig v(xfilter.g3) val=$l20 rise=1 from=$&f3 targ v(xfilter.g3) val=$l80 rise=1 from=$&f3
+meas tran a4 trig v(xfilter.g4) val=$l20 rise=1 from=$&f4 targ v(xfilter.g4) val=$l80 rise=1 from=$&f4
+meas tran b1 trig v(xfilter.g1) val=$l80 fall=1 from=$&r1 targ v(xfilter.g1) val=$l20 fall=1 from=$&r1
+meas tran b2 trig v(xfilter.g2) val=$l80 fall=1 from=$&r2 targ v(xfilter.g2) val=$l20 fall=1 from=$&r2
+meas tran b3 trig v(xfilter.g3) val=$l80 fall=1 from=$&r3 targ v(xfilter.g3) val=$l20 fall=1 from=$&r3
+meas tran b4 trig v(xfilter.g4) val=$l80 fall=1 from=$&r4 targ v(xfilter.g4) val=$l20 fall=1 from=$&r4
 let edge = a1
 if a2 > edge
   let edge = a2
@@ -149,5 +150,8 @@ echo "quad_gen_mw = $&pwr"
 meas tran istages avg i(vmeter) from=$t0 to=27.7n
 let pstages = istages*vsupply*1e3
 echo "npath_stages_mw = $&pstages"
+
+* cpu seconds of the run
+rusage time
 .endc
 .end

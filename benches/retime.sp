@@ -157,5 +157,8 @@ while k <= 2
 end
 let offset_ps = total/count*1e12
 echo "edge_offset_ps = $&offset_ps"
+
+* cpu seconds of the run
+rusage time
 .endc
 .end

@@ -50,8 +50,22 @@ cwire_far far vss 20.6f
 * phase driver path copied up to the run's far end, then stages scaled to the lighter
 * switch gate, with early falls so that a pair crosses low
 .subckt dac_cell_driver in sw vdd vss
-xg in vdd n0 vdd vss dac_cell_nand2
-x1 n0 n1 vdd vss dac_cell_inv wn=24 wp=48 nf=4 $ as the light stage in quad_gen
+
+* delay for the quad_gen clock input, which takes longer than this cell's clock buffer
+xdl1 in d1 vdd vss dac_cell_inv wn=0.5 wp=1 $ small for delay, two of them set the edge offset
+xdl2 d1 d2 vdd vss dac_cell_inv wn=0.5 wp=1 $ same as xdl1
+xdl3 d2 d3 vdd vss dac_cell_inv wn=1 wp=2 $ fan-out about 3 to xdl4
+xdl4 d3 d4 vdd vss dac_cell_inv wn=3 wp=6 $ as the polarity buffer in quad_gen
+xg d4 vdd n0 vdd vss dac_cell_nand2
+
+* light stage as in quad_gen, with its starved pull-down and delayed pull-up
+xrvt vdd vfall vss sky130_fd_pr__res_high_po w=0.69 l=75 $ as in quad_gen
+xrvb vfall vss vss sky130_fd_pr__res_high_po w=0.69 l=125 $ as in quad_gen
+xcvf vfall vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ as in quad_gen
+xrp n0 gp sky130_fd_pr__res_generic_po w=1 l=4 $ as in quad_gen
+xp1 n1 gp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=4 ad=13.92 as=13.92 pd=98.32 ps=98.32 $ as in quad_gen
+xn1 n1 n0 ns vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32 $ as in quad_gen
+xns ns vfall vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=10 ad=34.8 as=34.8 pd=245.8 ps=245.8 $ as in quad_gen
 xrun n1 n1f vss dac_cell_run
 x2 n1f n2 vdd vss dac_cell_inv wn=36 wp=94 nf=14 $ strong pull-up, weak pull-down, so the pair crosses low (0.33 v at tt)
 xpad n1f spare vdd vss dac_cell_inv wn=44 wp=146 nf=18 $ with x2 loads the run as the first npath stage does

@@ -4,10 +4,11 @@ x2 in n2 vdd vss npath_inv wn=80 wp=240 nf=32 $ fan-out about 3, so x3 sees shar
 x3 n2 gate vdd vss npath_inv wn=200 wp=720 nf=96 $ 20-80% under 50 ps into 2.8 pf at ss_hot
 .ends
 
-* junction areas: ad = as = 0.29 um x W, pd = ps = 2 (W + 0.29 nf)
-.subckt npath_inv in out vdd vss wn=1 wp=2 nf=1
-xn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf={nf} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29*nf)} ps={2*(wn+0.29*nf)}
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf={nf} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29*nf)} ps={2*(wp+0.29*nf)}
+* even finger counts with shared diffusions 0.29 um long: nf/2 drain regions between the
+* gates and nf/2 + 1 source regions, each perimeter counted whole
+.subckt npath_inv in out vdd vss wn=1 wp=2 nf=2
+xn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf={nf} ad={0.145*wn} as={0.29*wn*(nf/2+1)/nf} pd={wn+0.29*nf} ps={(nf/2+1)*2*(wn/nf+0.29)}
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf={nf} ad={0.145*wp} as={0.29*wp*(nf/2+1)/nf} pd={wp+0.29*nf} ps={(nf/2+1)*2*(wp/nf+0.29)}
 .ends
 
 .subckt npath vdd vss outp outn ph1 ph2 ph3 ph4

@@ -13,7 +13,7 @@ xp out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf={nf} ad={0.29*wp} as=
 
 * gate bias of the first pair, 0.6 vdd
 xrtop vdd vb vss sky130_fd_pr__res_high_po w=0.69 l=50 $ about 24 kohm
-xrbot vb vss vss sky130_fd_pr__res_high_po w=0.69 l=75 $ about 36 kohm
+xrbot vb vss vss sky130_fd_pr__res_high_po w=0.69 l=75 $ about 36 kohm, leaves the first tail 0.2 v at ss_cold
 xcvb vb vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ about 0.5 pf
 
 * ac coupling, a capacitive divider gives about 0.16 v peak to peak
@@ -31,16 +31,16 @@ xnbd nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=
 xnt1 tail1 nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ five times the diode
 xnt2 tail2 nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same
 
-* first pair, the whole tail steers within 0.15 v
+* first pair, kept near linear by the small input, so its tail's kick is alike on both edges
 xn1a da inp tail1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 0.1 v overdrive at half the tail
 xn1b db inn tail1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same as xn1a
-xr1a vdd da vss sky130_fd_pr__res_high_po w=0.69 l=8.2 $ about 4 kohm, so the second tail sits low enough for a wide swing
+xr1a vdd da vss sky130_fd_pr__res_high_po w=0.69 l=8.2 $ about 4.4 kohm, so the second tail sits low enough for a wide swing
 xr1b vdd db vss sky130_fd_pr__res_high_po w=0.69 l=8.2 $ same as xr1a
 
 * second pair
 xn2a ea da tail2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as xn1a
 xn2b eb db tail2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as xn1a
-xr2a vdd ea vss sky130_fd_pr__res_high_po w=0.69 l=10.3 $ about 5 kohm, 1 v swing into the sense inverters
+xr2a vdd ea vss sky130_fd_pr__res_high_po w=0.69 l=10.3 $ about 5.4 kohm, 1 v swing into the sense inverters
 xr2b vdd eb vss sky130_fd_pr__res_high_po w=0.69 l=10.3 $ same as xr2a
 
 * sense inverters, ac coupled and held at their threshold by a shorted replica
@@ -49,13 +49,13 @@ xcsa ea sa sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 0.1 pf, ten times the sens
 xcsb eb sb sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ same as xcsa
 xrsa sa vm vss sky130_fd_pr__res_high_po w=0.69 l=40 $ about 19 kohm, 2 ns
 xrsb sb vm vss sky130_fd_pr__res_high_po w=0.69 l=40 $ same as xrsa
-xsa sa fa vdd vss quad_gen_inv wn=1.5 wp=3
-xsb sb fb vdd vss quad_gen_inv wn=1.5 wp=3
+xsa sa fa vdd vss quad_gen_inv wn=1.5 wp=3 $ smaller ones are too slow at ss_cold on a 0.5 v swing
+xsb sb fb vdd vss quad_gen_inv wn=1.5 wp=3 $ same as xsa
 
 * equal chains to the clock pair
-xa2 fa ga vdd vss quad_gen_inv wn=2.5 wp=5
+xa2 fa ga vdd vss quad_gen_inv wn=2.5 wp=5 $ fan-out about 2 each way
 xa3 ga ckb vdd vss quad_gen_inv wn=4 wp=12 $ four latch gates and half the cross pair
-xb2 fb gb vdd vss quad_gen_inv wn=2.5 wp=5
+xb2 fb gb vdd vss quad_gen_inv wn=2.5 wp=5 $ as xa2
 xb3 gb ck vdd vss quad_gen_inv wn=4 wp=12 $ as xa3
 xca ck ckb vdd vss quad_gen_inv wn=0.6 wp=1.2 $ small cross pair pulls ck and ckb into step
 xcb ckb ck vdd vss quad_gen_inv wn=0.6 wp=1.2 $ same
@@ -89,8 +89,7 @@ xoqb x qb vdd vss quad_gen_inv wn=2 wp=4 $ same
 * conduction level.
 .subckt quad_gen_driver a b ph vb vdd vss
 xg a b n0 vdd vss quad_gen_nand2
-* the resistor delays the pull-up gate, and so every rise, by much the same time at every corner
-xrp n0 gp sky130_fd_pr__res_generic_po w=1 l=4
+xrp n0 gp sky130_fd_pr__res_generic_po w=1 l=4 $ delays the pull-up gate and so every rise, which centres the hand-overs
 xp1 ph gp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=4 ad=13.92 as=13.92 pd=98.32 ps=98.32 $ drives the run and the first stage in npath
 xn1 ph n0 ns vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32 $ same
 xns ns vb vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=10 ad=34.8 as=34.8 pd=245.8 ps=245.8 $ starves the fall at high threshold

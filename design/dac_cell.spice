@@ -50,13 +50,7 @@ cwire_far far vss 20.6f
 * phase driver path copied up to the run's far end, then stages scaled to the lighter
 * switch gate, with early falls so that a pair crosses low
 .subckt dac_cell_driver in sw vdd vss
-
-* delay for the quad_gen clock input, which takes longer than this cell's clock buffer
-xdl1 in d1 vdd vss dac_cell_inv wn=0.5 wp=1 $ small for delay, two of them set the edge offset
-xdl2 d1 d2 vdd vss dac_cell_inv wn=0.5 wp=1 $ same as xdl1
-xdl3 d2 d3 vdd vss dac_cell_inv wn=1 wp=2 $ fan-out about 3 to xdl4
-xdl4 d3 d4 vdd vss dac_cell_inv wn=3 wp=6 $ as the polarity buffer in quad_gen
-xg d4 vdd n0 vdd vss dac_cell_nand2
+xg in vdd n0 vdd vss dac_cell_nand2
 
 * light stage as in quad_gen, with its starved pull-down and delayed pull-up
 xrvt vdd vfall vss sky130_fd_pr__res_high_po w=0.69 l=75 $ as in quad_gen
@@ -82,25 +76,81 @@ xswp outp swp tail tail sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=46 ad=92.8 a
 xswn outn swn tail tail sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=46 ad=92.8 as=92.8 pd=666.7 ps=666.7 $ same as xswp
 .ends
 
-.subckt dac_cell vdd vss clk_fs up dn pbias pcas outp outn
+* copy of the quad_gen clock input
+.subckt dac_cell_input clk ck ckb vdd vss
 
-* clock buffer, a copy of the quad_gen one
-* run from the pin, about 300 um of metal 3 at 0.1 fF/um
-cwire_clk clk_fs vss 30f
-xb0 clk_fs cin vdd vss dac_cell_inv wn=2 wp=6 $ as quad_gen
-xb1 cin cb1 vdd vss dac_cell_inv wn=3 wp=9 $ as quad_gen
-xb2 cb1 ckb vdd vss dac_cell_inv wn=4 wp=12 $ as quad_gen
-xbtn cin vdd ct vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as quad_gen
-xbtp cin vss ct vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as quad_gen
-xb3 ct ck vdd vss dac_cell_inv wn=4 wp=12 $ as quad_gen
+* gate bias of the first pair, 0.6 vdd
+xrtop vdd vb vss sky130_fd_pr__res_high_po w=0.69 l=50 $ as quad_gen
+xrbot vb vss vss sky130_fd_pr__res_high_po w=0.69 l=75 $ as quad_gen
+xcvb vb vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ as quad_gen
+
+* ac coupling, a capacitive divider gives about 0.16 v peak to peak
+xcin clk inp sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ as quad_gen
+xcsh inp vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ as quad_gen
+xrinp inp vb vss sky130_fd_pr__res_high_po w=0.69 l=6 $ as quad_gen
+* the reference side gets the same capacitors, both to vss
+xcref inn vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ as quad_gen
+xcshn inn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ as quad_gen
+xrinn inn vb vss sky130_fd_pr__res_high_po w=0.69 l=6 $ as quad_gen
+
+* tail bias
+xrbias vdd nb vss sky130_fd_pr__res_high_po w=0.69 l=54 $ as quad_gen
+xnbd nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as quad_gen
+xnt1 tail1 nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as quad_gen
+xnt2 tail2 nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as quad_gen
+
+* first pair, kept near linear by the small input, so its tail's kick is alike on both edges
+xn1a da inp tail1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as quad_gen
+xn1b db inn tail1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as quad_gen
+xr1a vdd da vss sky130_fd_pr__res_high_po w=0.69 l=8.2 $ as quad_gen
+xr1b vdd db vss sky130_fd_pr__res_high_po w=0.69 l=8.2 $ as quad_gen
+
+* second pair
+xn2a ea da tail2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as quad_gen
+xn2b eb db tail2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as quad_gen
+xr2a vdd ea vss sky130_fd_pr__res_high_po w=0.69 l=10.3 $ as quad_gen
+xr2b vdd eb vss sky130_fd_pr__res_high_po w=0.69 l=10.3 $ as quad_gen
+
+* sense inverters, ac coupled and held at their threshold by a shorted replica
+xrep vm vm vdd vss dac_cell_inv wn=1.5 wp=3 $ as quad_gen
+xcsa ea sa sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ as quad_gen
+xcsb eb sb sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ as quad_gen
+xrsa sa vm vss sky130_fd_pr__res_high_po w=0.69 l=40 $ as quad_gen
+xrsb sb vm vss sky130_fd_pr__res_high_po w=0.69 l=40 $ as quad_gen
+xsa sa fa vdd vss dac_cell_inv wn=1.5 wp=3 $ as quad_gen
+xsb sb fb vdd vss dac_cell_inv wn=1.5 wp=3 $ as quad_gen
+
+* equal chains to the clock pair
+xa2 fa ga vdd vss dac_cell_inv wn=2.5 wp=5 $ as quad_gen
+xa3 ga ckb vdd vss dac_cell_inv wn=4 wp=12 $ as quad_gen
+xb2 fb gb vdd vss dac_cell_inv wn=2.5 wp=5 $ as quad_gen
+xb3 gb ck vdd vss dac_cell_inv wn=4 wp=12 $ as quad_gen
 xca ck ckb vdd vss dac_cell_inv wn=0.6 wp=1.2 $ as quad_gen
 xcb ckb ck vdd vss dac_cell_inv wn=0.6 wp=1.2 $ as quad_gen
+.ends
+
+.subckt dac_cell vdd vss clk_fs up dn pbias pcas outp outn
+
+* clock input, a copy of the quad_gen one
+* run from the pin, about 300 um of metal 3 at 0.1 fF/um
+cwire_clk clk_fs vss 30f
+xin clk_fs ck ckb vdd vss dac_cell_input
+
+* hold delay: the clock input copy makes the retiming edge late, so the codes are held back
+xhu1 up hu1 vdd vss dac_cell_inv wn=0.42 wp=0.84 $ weak, for delay
+xhu2 hu1 hu2 vdd vss dac_cell_inv wn=0.42 wp=0.84 $ same
+xhu3 hu2 hu3 vdd vss dac_cell_inv wn=0.42 wp=0.84 $ same
+xhu4 hu3 upd vdd vss dac_cell_inv wn=1 wp=2 $ drives the decode
+xhd1 dn hd1 vdd vss dac_cell_inv wn=0.42 wp=0.84 $ as xhu1
+xhd2 hd1 hd2 vdd vss dac_cell_inv wn=0.42 wp=0.84 $ same
+xhd3 hd2 hd3 vdd vss dac_cell_inv wn=0.42 wp=0.84 $ same
+xhd4 hd3 dnd vdd vss dac_cell_inv wn=1 wp=2 $ as xhu4
 
 * decode ahead of the retiming, minus moves half a and plus moves half b
-xiup up upb vdd vss dac_cell_inv wn=1 wp=2 $ minimum, off the timed path
-xidn dn dnb vdd vss dac_cell_inv wn=1 wp=2 $ same
-xdm up dnb minus vdd vss dac_cell_nor2
-xdp dn upb plus vdd vss dac_cell_nor2
+xiup upd upb vdd vss dac_cell_inv wn=1 wp=2 $ minimum, off the timed path
+xidn dnd dnb vdd vss dac_cell_inv wn=1 wp=2 $ same
+xdm upd dnb minus vdd vss dac_cell_nor2
+xdp dnd upb plus vdd vss dac_cell_nor2
 xim minus minusb vdd vss dac_cell_inv wn=1 wp=2 $ minimum, off the timed path
 xip plus plusb vdd vss dac_cell_inv wn=1 wp=2 $ same
 

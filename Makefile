@@ -8,12 +8,12 @@ export PYTHONPATH := $(CURDIR)/python
 # yosys-abc hangs with a long TMPDIR
 export TMPDIR := /tmp
 
-.PHONY: all build sequencer cases test pytest signoff clean
+.PHONY: all build sequencer cases layout test pytest signoff clean
 
 all: build
 	signoff sim signoff/rfdac.toml system --corner tt
 
-build: sequencer cases
+build: sequencer cases layout
 
 sequencer: build/sequencer/sequencer.spice
 
@@ -24,6 +24,18 @@ build/sequencer/sequencer.spice: rtl/sequencer.sv rtl/synth.tcl python/rfdac/gat
 		--top sequencer --ports "$(SEQUENCER_PORTS)"
 
 cases: build/cases/rejection_codes.txt
+
+layout: build/layout/npath.gds
+
+build/layout/npath.gds: layout/core.tcl design/npath.spice
+	mkdir -p build/layout
+	OUT=$(CURDIR)/build/layout magic -dnull -noconsole \
+		-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl \
+		> build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	test -s $@
+
+doc/layout.png: build/layout/npath.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@
 
 build/cases/rejection_codes.txt: $(wildcard python/rfdac/*.py)
 	$(PYTHON) -m rfdac.bitstreams build/cases

@@ -22,32 +22,42 @@ xd4 ph4 g4 vdd vss npath_driver
 * count every region's full perimeter, gate edges included
 
 * capacitor x: outp to xa and outn to xb in ph1, reversed in ph3, so the dc and 2fc pass bands cancel
-xsw1p outp g1 xa vss sky130_fd_pr__nfet_01v8_lvt w=896 l=0.15 nf=128 ad=129.9 pd=933 as=131.9 ps=948 $ r_on 1.04 ohm at tt and 1.95 ohm at ss_hot with a 0.38 v common mode
-xsw1n outn g1 xb vss sky130_fd_pr__nfet_01v8_lvt w=896 l=0.15 nf=128 ad=129.9 pd=933 as=131.9 ps=948 $ same as its outp twin
-xsw3p outp g3 xb vss sky130_fd_pr__nfet_01v8_lvt w=896 l=0.15 nf=128 ad=129.9 pd=933 as=131.9 ps=948 $ as xsw1p
-xsw3n outn g3 xa vss sky130_fd_pr__nfet_01v8_lvt w=896 l=0.15 nf=128 ad=129.9 pd=933 as=131.9 ps=948 $ as xsw1p
+xsw1p d1p g1 s1p vss sky130_fd_pr__nfet_01v8_lvt w=896 l=0.15 nf=128 ad=129.9 pd=933 as=131.9 ps=948 $ r_on 1.04 ohm at tt and 1.95 ohm at ss_hot with a 0.38 v common mode
+xsw1n d1n g1 s1n vss sky130_fd_pr__nfet_01v8_lvt w=896 l=0.15 nf=128 ad=129.9 pd=933 as=131.9 ps=948 $ same as its outp twin
+xsw3p d3p g3 s3p vss sky130_fd_pr__nfet_01v8_lvt w=896 l=0.15 nf=128 ad=129.9 pd=933 as=131.9 ps=948 $ as xsw1p
+xsw3n d3n g3 s3n vss sky130_fd_pr__nfet_01v8_lvt w=896 l=0.15 nf=128 ad=129.9 pd=933 as=131.9 ps=948 $ as xsw1p
 
 * capacitor y, likewise in ph2 and ph4
-xsw2p outp g2 ya vss sky130_fd_pr__nfet_01v8_lvt w=896 l=0.15 nf=128 ad=129.9 pd=933 as=131.9 ps=948 $ as xsw1p
-xsw2n outn g2 yb vss sky130_fd_pr__nfet_01v8_lvt w=896 l=0.15 nf=128 ad=129.9 pd=933 as=131.9 ps=948 $ as xsw1p
-xsw4p outp g4 yb vss sky130_fd_pr__nfet_01v8_lvt w=896 l=0.15 nf=128 ad=129.9 pd=933 as=131.9 ps=948 $ as xsw1p
-xsw4n outn g4 ya vss sky130_fd_pr__nfet_01v8_lvt w=896 l=0.15 nf=128 ad=129.9 pd=933 as=131.9 ps=948 $ as xsw1p
+xsw2p d2p g2 s2p vss sky130_fd_pr__nfet_01v8_lvt w=896 l=0.15 nf=128 ad=129.9 pd=933 as=131.9 ps=948 $ as xsw1p
+xsw2n d2n g2 s2n vss sky130_fd_pr__nfet_01v8_lvt w=896 l=0.15 nf=128 ad=129.9 pd=933 as=131.9 ps=948 $ as xsw1p
+xsw4p d4p g4 s4p vss sky130_fd_pr__nfet_01v8_lvt w=896 l=0.15 nf=128 ad=129.9 pd=933 as=131.9 ps=948 $ as xsw1p
+xsw4n d4n g4 s4n vss sky130_fd_pr__nfet_01v8_lvt w=896 l=0.15 nf=128 ad=129.9 pd=933 as=131.9 ps=948 $ as xsw1p
+
+* output straps, met3 from the trunk under the row up to each switch;
+* the outn straps also pass under the outp trunk
+rout1p outp d1p sky130_fd_pr__res_generic_m3 w=62.04 l=5 $ as drawn, as wide as the switch bar, from below its gate bar to the outp trunk
+rout1n outn d1n sky130_fd_pr__res_generic_m3 w=62.04 l=27 $ as drawn, 22 um longer across the outp trunk
+rout2p outp d2p sky130_fd_pr__res_generic_m3 w=62.04 l=5 $ as rout1p
+rout2n outn d2n sky130_fd_pr__res_generic_m3 w=62.04 l=27 $ as rout1n
+rout3p outp d3p sky130_fd_pr__res_generic_m3 w=62.04 l=5 $ as rout1p
+rout3n outn d3n sky130_fd_pr__res_generic_m3 w=62.04 l=27 $ as rout1n
+rout4p outp d4p sky130_fd_pr__res_generic_m3 w=62.04 l=5 $ as rout1p
+rout4n outn d4n sky130_fd_pr__res_generic_m3 w=62.04 l=27 $ as rout1n
+
+* plate straps on met5, short up to x and long down past the trunks to y
+rplate1p s1p xa sky130_fd_pr__res_generic_m5 w=62.04 l=8.8 $ as drawn, to the via stack onto the met3 of plate a
+rplate1n s1n xb sky130_fd_pr__res_generic_m5 w=62.04 l=13.8 $ as drawn, into the met5 of plate b
+rplate3p s3p xb sky130_fd_pr__res_generic_m5 w=62.04 l=13.8 $ as rplate1n
+rplate3n s3n xa sky130_fd_pr__res_generic_m5 w=62.04 l=8.8 $ as rplate1p
+rplate2p s2p ya sky130_fd_pr__res_generic_m5 w=62.04 l=50.2 $ as drawn, over both trunks to the via stack onto plate a
+rplate2n s2n yb sky130_fd_pr__res_generic_m5 w=62.04 l=59.8 $ as drawn, over both trunks into the met5 of plate b
+rplate4p s4p yb sky130_fd_pr__res_generic_m5 w=62.04 l=59.8 $ as rplate2n
+rplate4n s4n ya sky130_fd_pr__res_generic_m5 w=62.04 l=50.2 $ as rplate2p
 
 * each capacitor is two halves of opposite orientation, so its bottom-plate parasitic splits evenly
-xcapx1 xa xb sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=111 mf=111 $ 400 pf a capacitor sets the skirt against 25 ohm
-xcapx2 xb xa sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=111 mf=111 $ as xcapx1
-xcapy1 ya yb sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=111 mf=111 $ as xcapx1
-xcapy2 yb ya sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=111 mf=111 $ as xcapx1
-
-* wire loads
-cwire_outp outp vss 140f $ trunk along the switch row, 1.4 mm at 0.1 ff/um
-cwire_outn outn vss 140f $ same
-
-* The kit's mim model has no bottom plate to substrate, so it is added here
-* from metal 3 over field (1e5 um2 at 12.4 af/um2 a half).
-cwire_xa xa vss 1.24p
-cwire_xb xb vss 1.24p
-cwire_ya ya vss 1.24p
-cwire_yb yb vss 1.24p
+xcapx1 xa xb sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=112 mult=112 $ 403 pf a capacitor sets the skirt against 25 ohm; 4 rows of 28 units a half
+xcapx2 xb xa sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=112 mult=112 $ as xcapx1
+xcapy1 ya yb sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=112 mult=112 $ as xcapx1
+xcapy2 yb ya sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=112 mult=112 $ as xcapx1
 
 .ends npath

@@ -149,7 +149,7 @@ alter @itwop[sin] = [ 0 0 867.84meg ]
 alter @itwon[sin] = [ 0 0 867.84meg ]
 alter @ilowp[sin] = [ 0 1m 1meg ]
 alter @ilown[sin] = [ 0 -1m 1meg ]
-tran 10p 1200n 0 10p
+tran 20p 1200n 0 20p
 linearize v(outp) v(outn)
 let t0 = 200n
 let t1 = 1200n

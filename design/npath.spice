@@ -33,26 +33,28 @@ xsw2n d2n g2 s2n vss sky130_fd_pr__nfet_01v8_lvt w=896 l=0.15 nf=128 ad=129.9 pd
 xsw4p d4p g4 s4p vss sky130_fd_pr__nfet_01v8_lvt w=896 l=0.15 nf=128 ad=129.9 pd=933 as=131.9 ps=948 $ as xsw1p
 xsw4n d4n g4 s4n vss sky130_fd_pr__nfet_01v8_lvt w=896 l=0.15 nf=128 ad=129.9 pd=933 as=131.9 ps=948 $ as xsw1p
 
-* output straps, met3 from the trunk under the row up to each switch;
-* the outn straps also pass under the outp trunk
-rout1p outp d1p sky130_fd_pr__res_generic_m3 w=62.04 l=5 $ as drawn, as wide as the switch bar, from below its gate bar to the outp trunk
-rout1n outn d1n sky130_fd_pr__res_generic_m3 w=62.04 l=27 $ as drawn, 22 um longer across the outp trunk
-rout2p outp d2p sky130_fd_pr__res_generic_m3 w=62.04 l=5 $ as rout1p
-rout2n outn d2n sky130_fd_pr__res_generic_m3 w=62.04 l=27 $ as rout1n
-rout3p outp d3p sky130_fd_pr__res_generic_m3 w=62.04 l=5 $ as rout1p
-rout3n outn d3n sky130_fd_pr__res_generic_m3 w=62.04 l=27 $ as rout1n
-rout4p outp d4p sky130_fd_pr__res_generic_m3 w=62.04 l=5 $ as rout1p
-rout4n outn d4n sky130_fd_pr__res_generic_m3 w=62.04 l=27 $ as rout1n
+* output straps, met3 from each switch into its own trunk, outp below the
+* row and outn above, so no strap crosses the other trunk
+rout1p outp d1p sky130_fd_pr__res_generic_m3 w=62.04 l=4 $ as drawn, as wide as the switch bar, from its gate bar to the trunk
+rout1n outn d1n sky130_fd_pr__res_generic_m3 w=62.04 l=4 $ as rout1p
+rout2p outp d2p sky130_fd_pr__res_generic_m3 w=62.04 l=4 $ as rout1p
+rout2n outn d2n sky130_fd_pr__res_generic_m3 w=62.04 l=4 $ as rout1p
+rout3p outp d3p sky130_fd_pr__res_generic_m3 w=62.04 l=4 $ as rout1p
+rout3n outn d3n sky130_fd_pr__res_generic_m3 w=62.04 l=4 $ as rout1p
+rout4p outp d4p sky130_fd_pr__res_generic_m3 w=62.04 l=4 $ as rout1p
+rout4n outn d4n sky130_fd_pr__res_generic_m3 w=62.04 l=4 $ as rout1p
 
-* plate straps on met5, short up to x and long down past the trunks to y
-rplate1p s1p xa sky130_fd_pr__res_generic_m5 w=62.04 l=8.8 $ as drawn, to the via stack onto the met3 of plate a
-rplate1n s1n xb sky130_fd_pr__res_generic_m5 w=62.04 l=13.8 $ as drawn, into the met5 of plate b
-rplate3p s3p xb sky130_fd_pr__res_generic_m5 w=62.04 l=13.8 $ as rplate1n
-rplate3n s3n xa sky130_fd_pr__res_generic_m5 w=62.04 l=8.8 $ as rplate1p
-rplate2p s2p ya sky130_fd_pr__res_generic_m5 w=62.04 l=50.2 $ as drawn, over both trunks to the via stack onto plate a
-rplate2n s2n yb sky130_fd_pr__res_generic_m5 w=62.04 l=59.8 $ as drawn, over both trunks into the met5 of plate b
-rplate4p s4p yb sky130_fd_pr__res_generic_m5 w=62.04 l=59.8 $ as rplate2n
-rplate4n s4n ya sky130_fd_pr__res_generic_m5 w=62.04 l=50.2 $ as rplate2p
+* plate straps on met5 across one trunk, x above the row and y below; the
+* plate bar sits on the outp switch's upper half and the outn switch's lower
+* half, so each path holds 65.6 um of strap
+rplate1p s1p xa sky130_fd_pr__res_generic_m5 w=62.04 l=28.5 $ as drawn, to the via stack onto the met3 of plate a
+rplate1n s1n xb sky130_fd_pr__res_generic_m5 w=62.04 l=37.1 $ as drawn, across the switch into the met5 of plate b
+rplate3p s3p xb sky130_fd_pr__res_generic_m5 w=62.04 l=33.5 $ as drawn, into the met5 of plate b
+rplate3n s3n xa sky130_fd_pr__res_generic_m5 w=62.04 l=32.1 $ as drawn, across the switch to the via stack onto plate a
+rplate2p s2p ya sky130_fd_pr__res_generic_m5 w=62.04 l=32.1 $ as rplate3n
+rplate2n s2n yb sky130_fd_pr__res_generic_m5 w=62.04 l=33.5 $ as rplate3p
+rplate4p s4p yb sky130_fd_pr__res_generic_m5 w=62.04 l=37.1 $ as rplate1n
+rplate4n s4n ya sky130_fd_pr__res_generic_m5 w=62.04 l=28.5 $ as rplate1p
 
 * each capacitor is two halves of opposite orientation, so its bottom-plate parasitic splits evenly
 xcapx1 xa xb sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=112 mult=112 $ 403 pf a capacitor sets the skirt against 25 ohm; 4 rows of 28 units a half

@@ -172,57 +172,49 @@ proc dummy {xs} {
     return [expr {$xs + $nf * $pitch + 0.29}]
 }
 
-# filter switch with its straps; plate 1 runs the strap up to x, -1 down to y
+# filter switch with its straps; plate 1 runs the strap up to x, -1 down to
+# y. The output takes the bar nearer its own trunk (outp below the row, outn
+# above), so no output strap crosses the other trunk.
 proc filter_switch {x0 name plate side out} {
-    global pitch trunk_p trunk_n
+    global pitch trunk_p trunk_n x_edge y_edge
     set nf 128
     set xc [expr {$x0 + $nf * $pitch / 2.0}]
-    lassign [device sky130_fd_pr__nfet_01v8_lvt $nf 7 $xc 0 0] x0 xn
+    if {$out eq "p"} {set s 1} else {set s -1}
+    lassign [device sky130_fd_pr__nfet_01v8_lvt $nf 7 $xc 0 [expr {$s == 1 ? 0 : 1}]] x0 xn
     set left [expr {$x0 - 0.3}]
     set right [expr {$xn + 0.3}]
 
     # plate bar up to met5
-    rect via3 [expr {$left + 0.2}] 0.4 [expr {$right - 0.2}] 3.2
-    rect m4 $left 0.2 $right 3.5
-    rect via4 [expr {$left + 0.2}] 0.5 [expr {$right - 0.2}] 3.1
-    pin s$name m4 $left 0.2 $right 3.5
-    pin d$name m3 $left -3.5 $right -0.2
+    rect via3 [expr {$left + 0.2}] [expr {$s * 0.4}] [expr {$right - 0.2}] [expr {$s * 3.2}]
+    rect m4 $left [expr {$s * 0.2}] $right [expr {$s * 3.5}]
+    rect via4 [expr {$left + 0.2}] [expr {$s * 0.5}] [expr {$right - 0.2}] [expr {$s * 3.1}]
+    pin s$name m4 $left [expr {$s * 0.2}] $right [expr {$s * 3.5}]
+    pin d$name m3 $left [expr {-$s * 3.5}] $right [expr {-$s * 0.2}]
 
-    # output strap on met3, under the outp trunk when it goes to outn
-    if {$out eq "p"} {
-        set stop [lindex $trunk_p 1]
-        set length 5.0
+    # output strap on met3 into its trunk's met4
+    if {$s == 1} {set stop [lindex $trunk_p 1]} else {set stop [lindex $trunk_n 0]}
+    rect m3 $left [expr {-$s * 3.5}] $right [expr {$stop - $s * 4.0}]
+    rect via3 [expr {$left + 0.2}] [expr {$stop - $s * 0.2}] [expr {$right - 0.2}] [expr {$stop - $s * 3.8}]
+    rect rm3 $left [expr {-$s * 4.8}] $right [expr {$stop + $s * 0.2}]
+
+    # plate strap on met5, from just past the plate bar's vias
+    if {$s == $side} {
+        set from [expr {$s * 0.2}]
+        set marker [expr {$s * 3.3}]
     } else {
-        set stop [lindex $trunk_n 1]
-        set length 27.0
+        set from [expr {$s * 3.5}]
+        set marker [expr {$s * 0.3}]
     }
-    rect m3 $left -3.5 $right [expr {$stop - 4.0}]
-    rect via3 [expr {$left + 0.2}] [expr {$stop - 3.8}] [expr {$right - 0.2}] [expr {$stop - 0.2}]
-    rect rm3 $left -4.8 $right [expr {-4.8 - $length}]
-
-    # plate strap on met5
-    if {$side == 1} {
-        if {$plate eq "a"} {
-            rect m5 $left 0.2 $right 16.0
-            rect rm5 $left 4.0 $right 12.8
-            rect via4 [expr {$left + 0.2}] 13.2 [expr {$right - 0.2}] 15.7
-            rect m4 $left 13.0 $right 16.0
-            rect via3 [expr {$left + 0.2}] 13.2 [expr {$right - 0.2}] 15.8
-        } else {
-            rect m5 $left 0.2 $right 18.5
-            rect rm5 $left 4.0 $right 17.8
-        }
+    if {$side == 1} {set edge $x_edge} else {set edge $y_edge}
+    if {$plate eq "a"} {
+        rect m5 $left $from $right [expr {$edge - $side * 2.0}]
+        rect rm5 $left $marker $right [expr {$edge - $side * 5.2}]
+        rect via4 [expr {$left + 0.2}] [expr {$edge - $side * 4.8}] [expr {$right - 0.2}] [expr {$edge - $side * 2.3}]
+        rect m4 $left [expr {$edge - $side * 5.0}] $right [expr {$edge - $side * 2.0}]
+        rect via3 [expr {$left + 0.2}] [expr {$edge - $side * 4.8}] [expr {$right - 0.2}] [expr {$edge - $side * 2.2}]
     } else {
-        if {$plate eq "a"} {
-            rect m5 $left 3.5 $right -62.0
-            rect rm5 $left -4.0 $right -54.2
-            rect via4 [expr {$left + 0.2}] -61.7 [expr {$right - 0.2}] -54.7
-            rect m4 $left -62.0 $right -54.4
-            rect via3 [expr {$left + 0.2}] -61.8 [expr {$right - 0.2}] -54.6
-        } else {
-            rect m5 $left 3.5 $right -64.5
-            rect rm5 $left -4.0 $right -63.8
-        }
+        rect m5 $left $from $right [expr {$edge + $side * 0.5}]
+        rect rm5 $left $marker $right [expr {$edge - $side * 0.2}]
     }
     return [list $x0 $xn]
 }
@@ -294,8 +286,10 @@ if {[catch {
 
 # rails and row levels
 set vss_rail {-6.3 -5.5}
-set trunk_p {-30 -10}
-set trunk_n {-52 -32}
+set trunk_p {-29 -9}
+set trunk_n {9 29}
+set x_edge 37.0
+set y_edge -37.0
 
 set sizes [driver_sizes $root/design/npath.spice]
 set wn_max 0
@@ -364,8 +358,8 @@ pin outn m4 $row_left [lindex $trunk_n 0] [expr {$row_left + 10}] [lindex $trunk
 set nx 28
 set ny 4
 set mid [expr {($row_left + $row_right) / 2.0}]
-capacitor 18.0 1 5.5 xa xb
-capacitor -64.0 -1 10.0 ya yb
+capacitor $x_edge 1 5.5 xa xb
+capacitor $y_edge -1 5.5 ya yb
 
 # the dummy columns joined top to bottom on met4 and taken to the vss rail
 set width [expr {$nx * $unit_dx - 1.2}]
@@ -373,7 +367,7 @@ set half [expr {($unit_dx - 1.2) / 2.0}]
 set reach [expr {2 * $ny * $unit_dy + 12.0 + $unit_dy + 1.2}]
 lassign $vss_rail v1 v2
 foreach xc [list [expr {$mid - $width / 2.0 - 1.2 - $half}] [expr {$mid + $width / 2.0 + 1.2 + $half}]] {
-    rect m4 [expr {$xc - $half}] [expr {-64.0 - $reach}] [expr {$xc + $half}] [expr {18.0 + $reach}]
+    rect m4 [expr {$xc - $half}] [expr {$y_edge - $reach}] [expr {$xc + $half}] [expr {$x_edge + $reach}]
     rect m1 [expr {$xc - $half}] $v1 [expr {$xc + $half}] $v2
     drop [expr {$xc - $half + 0.2}] [expr {$v1 + 0.1}] [expr {$xc + $half - 0.2}] [expr {$v2 - 0.1}]
     rect via3 [expr {$xc - $half + 0.2}] [expr {$v1 + 0.1}] [expr {$xc + $half - 0.2}] [expr {$v2 - 0.1}]

@@ -9,12 +9,12 @@ export PYTHONPATH := $(CURDIR)/python
 # yosys-abc hangs with a long TMPDIR
 export TMPDIR := /tmp
 
-.PHONY: all build sequencer cosim cases test pytest signoff clean
+.PHONY: all build sequencer cosim cases layout test pytest signoff clean
 
 all: build
 	signoff sim signoff/rfdac.toml system --corner tt
 
-build: sequencer cosim cases
+build: sequencer cosim cases layout
 
 sequencer: build/sequencer/sequencer.spice
 
@@ -33,6 +33,18 @@ build/cosim/sequencer.vvp: benches/sequencer_cosim.v build/sequencer/sequencer.s
 		build/sequencer/sequencer.v $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
 
 cases: build/cases/rejection_codes.txt
+
+layout: build/layout/npath.gds
+
+build/layout/npath.gds: layout/core.tcl design/npath.spice
+	mkdir -p build/layout
+	OUT=$(CURDIR)/build/layout magic -dnull -noconsole \
+		-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl \
+		> build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	test -s $@
+
+doc/layout.png: build/layout/npath.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@
 
 build/cases/rejection_codes.txt: $(wildcard python/rfdac/*.py)
 	$(PYTHON) -m rfdac.bitstreams build/cases

@@ -4,7 +4,7 @@ retime: dac retiming margins and the dac edges against the phase boundaries, ful
 .param tlo2={ts/1.5}
 * clk_lo2 edges lead clk_fs by this skew at the pins. It is negative (clk_lo2 lags), because
 * the dac clock path carries a copy of the phase run.
-.param skew=-18p
+.param skew=-8p
 .include design/rfdac.spice
 
 vdd vdd 0 {vdd}

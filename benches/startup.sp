@@ -3,11 +3,11 @@ bias start-up from a supply ramp
 vsupply vdd 0 pwl(0 0 1u {vdd})
 xdut vdd 0 pbias pcas pdet bias
 
-* dac halves, 375 units each with their cascodes
-xsource_a src_a pbias vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=375 mult=375
-xcascode_a outp pcas src_a src_a sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 m=375 mult=375
-xsource_b src_b pbias vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=375 mult=375
-xcascode_b outn pcas src_b src_b sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 m=375 mult=375
+* dac halves, 365 units each with their cascodes
+xsource_a src_a pbias vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=365 mult=365
+xcascode_a outp pcas src_a src_a sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 m=365 mult=365
+xsource_b src_b pbias vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=365 mult=365
+xcascode_b outn pcas src_b src_b sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 m=365 mult=365
 
 * r_l on each output, as in dac_cell
 xload_p outp 0 0 sky130_fd_pr__res_high_po w=1.41 l=7.7 m=40 mult=40

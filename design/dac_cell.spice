@@ -68,9 +68,9 @@ x3 n2 sw vdd vss dac_cell_inv wn=110 wp=230 nf=32 $ about 1 pf of switch gate
 
 .subckt dac_cell_half vdd pbias pcas swp swn outp outn
 * 20 ua on 24 um, so that the source saturates below 0.15 v at every corner
-xsource drain pbias vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 m=375 mult=375 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 375 units of 20 ua, 7.5 ma
+xsource drain pbias vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 m=365 mult=365 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 365 units of 20 ua, 7.3 ma, so the supply row keeps its margin at tt
 * lvt cascode in an n-well on the half's drain node, so that pcas stays well above vss
-xcascode tail pcas drain drain sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 m=375 mult=375 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 375 units, wider than the source since the lvt saturates higher when hot
+xcascode tail pcas drain drain sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 m=365 mult=365 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 365 units, wider than the source since the lvt saturates higher when hot
 * lvt switches in their own n-well tied to the tail, to keep the tail low enough for the cascode
 xswp outp swp tail tail sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=46 ad=92.8 as=92.8 pd=666.7 ps=666.7 $ tail below 1 v at 7.5 ma with the gate at vss
 xswn outn swn tail tail sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=46 ad=92.8 as=92.8 pd=666.7 ps=666.7 $ same as xswp

@@ -10,4 +10,9 @@ xdac vdd vss clk_fs up dn pbias pcas outp outn dac_cell
 xquad vdd vss clk_lo2 ph1 ph2 ph3 ph4 quad_gen
 xnpath vdd vss outp outn ph1 ph2 ph3 ph4 npath
 xdetector vdd vss outp outn pdet test detector
+
+* npath's output trunks as its extraction gives them; its schematic has no wire loads, so that lvs
+* matches, and these stand in until the whole circuit simulates the extracted core
+cwire_npath_outp outp vss 0.61p
+cwire_npath_outn outn vss 0.67p
 .ends rfdac_analog

@@ -56,3 +56,39 @@ Edge offset drifting over the corners
 
 Single-ended clk_lo2 pin into a differential pair
    An AC-coupled pin against a fixed reference did not give a symmetric clock pair. With one pin the pair's common mode follows the input, and charging the tail capacitance kicks both outputs one way on the rising edge and the other way on the falling edge. The ck and ckb rising delays differed by 33 ps at tt and 100 ps at sf_cold, and the stage did not toggle at ss_cold and fs_cold with its tail mirror in triode. The CMOS input buffer was kept.
+
+Four separate filter capacitors
+   With four capacitors, one a path, a slow differential input charged all four alike, so the filter had pass bands at DC and at 2fc as wide as the one at fc. The landed four-capacitor npath with ideal phases passed 11 MHz only 6.6 dB and 2fc only 1.2 dB below fc (figures of the review of the first landing, not rerun here). The filter is now two 400 pF capacitors, each connected in one phase and reversed in the opposite one, which puts 1 MHz 23.55 dB and 2fc 23.68 dB below fc at tt (``npath`` bench, schematic).
+
+Source unit out of headroom at 1.62 V
+   The switch tail sits at 0.87 to 1.04 V with the switch gate at vss, which leaves 0.58 to 0.66 V for the source and the cascode, and 4 um units each needed 0.24 to 0.31 V to saturate. The source margin was 44.5 mV at ss_cold and -23.5 mV at ss_cold_low, the cascode's 41.6 mV at ss_hot and -45.7 mV at ff_hot_low. The sources are now 24 um units and the cascodes 32 um lvt units in an n-well on their source, biased from a diode with a resistor drop that holds the source unit about 0.3 V below vdd. Every corner and crossing now keeps at least 125 mV (``dac`` bench).
+
+Cascode gate pumped by the switch tail
+   Kicks through the cascode overlap were restored faster downward than upward, so pcas rose 70 mV at ss_hot_low and the source margin fell from 142 to 70 mV. A 50 pF capacitor from pcas to vss holds it.
+
+Cascode-gate capacitor to vdd stalling start-up
+   With the pcas capacitor to vdd, pcas stayed high through the supply ramp and kept the cascodes off, so start-up took 2.3 to 4.8 us against 2 us. The capacitor now goes to vss, and with 80 uA in the pbias branch start-up takes at most 1298 ns (``startup`` bench, ss_cold).
+
+Clock input, first versions
+   A 0.5 V peak-to-peak input into the pair with 2 kohm loads and small sense inverters did not divide at ss_cold (widths 637 and 803 ps), because the sense inverters were too weak on a 0.4 V swing. A full-swing single-ended input made ph1 exceed ph2 by 13 to 36 ps at every corner, because the tail followed the input on one side of the crossing only. A second stage with 0.58 V of swing split the hand-overs to -28 and -14 ps at ss_cold_low. The input now goes through a capacitive divider to 0.16 V peak to peak into two resistor-loaded pairs with about 1 V of swing at the second, AC-coupled into equal sense inverters held at their threshold by a shorted replica (``quad_gen`` bench, every corner and crossing).
+
+Hand-overs that did not follow the switch threshold
+   The switches conduct above V_cm + V_th, 50% of vdd at ff and 68% at ss_cold, and adjacent phases crossed near a fixed fraction of vdd, which left a 27 ps gap at ss_cold and a 12 ps overlap at ff_cold. A starving device at 0.55 vdd and 48 um made the phases overlap by half a period at ss_cold, and a metal resistor in the light stage's pull-up made the shift depend on process (+15 to +22 ps). The light stage now pulls down through a 120 um device with its gate at 0.62 vdd, so the phases fall later where the threshold is high, and a poly resistor in the pull-up's gate centres the hand-overs, which now stay within -8.9 to +4.9 ps at every corner and crossing (``quad_gen`` bench).
+
+Edge offset following the process but not the passives
+   A delay of four inverters in the DAC drivers, standing in for the new clock input's longer delay, followed the process corner but not the resistor corner: the edge offset read +27.3 ps at ss_hot_low against -13.8 ps at ss_hot, and -54.4 ps at ss_cold (``retime`` bench). The DAC's clock path now copies the quad_gen clock input itself, which keeps the offset within -28.4 to -49.2 ps over the corners and crossings at a -18 ps skew. That later retiming edge cut the hold margin to 79 ps at ff_cold, so the codes now pass four small inverters ahead of the decode (hold at least 107 ps).
+
+Supply row at tt
+   With the clock-input copy and the wider DAC units the supply read 60.46 mW at tt against 60 mW (``system`` bench). Each DAC half now has 365 units instead of 375, 14.6 mA full scale.
+
+Magic script errors
+   A Tcl procedure named ``switch`` replaced Tcl's own command and broke the kit's generator scripts, so it was renamed. Tcl errors in a Magic batch script do not stop Magic, so an incomplete GDS was written once; the drawing now runs inside ``catch`` and exits 1 on an error.
+
+MIM spacing in the capacitor channel
+   Magic's capm.11 (a MIM capacitor at least 1.34 um from unrelated metal 3) failed at 232 places, where the channel's metal-3 extensions came within 0.7 um of the other array. They now stop 1.5 um short.
+
+Ideal wire loads and metal resistor sizes in lvs
+   LVS refuses the schematic's ideal wire-load capacitors and compares the width and length of kit metal resistors. npath's schematic now has no wire loads, and its strap resistors carry the drawn sizes. Until the whole circuit simulates the extracted core, the top netlist carries the extracted output-trunk capacitance (0.61 and 0.67 pF) in their place.
+
+Output trunk under the other output's straps
+   The first floorplan ran the outn straps under the outp trunk, which gave outp 1.02 pF of wiring against 0.61 pF on outn. The outn trunk now runs above the switch row, and the outputs carry 0.61 and 0.67 pF.

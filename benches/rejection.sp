@@ -21,6 +21,9 @@ cload_p outp 0 1p
 cload_n outn 0 1p
 ctest test 0 2p
 
+* the klu solver takes a quarter off a whole-circuit run
+.option klu
+
 .control
 save v(outp) v(outn)
 tran 10p 450n 0 50p

@@ -32,6 +32,9 @@ cload_p outp 0 1p
 cload_n outn 0 1p
 ctest test 0 2p
 
+* the klu solver takes a quarter off a whole-circuit run
+.option klu
+
 .control
 save v(xdut.xdac.ck) v(xdut.xdac.ckb) v(xdut.xdac.minus) v(xdut.xdac.minusb) v(xdut.xdac.plus) v(xdut.xdac.plusb)
 + v(xdut.xdac.swa_p) v(xdut.xdac.swa_n) v(xdut.xdac.swb_p) v(xdut.xdac.swb_n)

@@ -25,6 +25,9 @@ cload_p outp 0 1p
 cload_n outn 0 1p
 ctest test 0 2p
 
+* the klu solver takes a quarter off a whole-circuit run
+.option klu
+
 .control
 save v(outp) v(outn) v(test) i(vdd) v(xdut.xnpath.g1) v(xdut.xnpath.g2) v(xdut.xnpath.g3) v(xdut.xnpath.g4) v(xdut.xdac.swa_p) v(xdut.xdac.swa_n) v(xdut.xdac.swb_p) v(xdut.xdac.swb_n)
 tran 10p 870n 0 50p

@@ -39,13 +39,8 @@ def main():
     folder = whole_circuit.run(root / "benches/rejection.sp", root / "tests/cases/rejection_pins.txt",
                                bitstreams.REJECTION_STOP_S, "rejection")
     record = waveform.read(folder / "rejection.txt", ["v(outp)", "v(outn)"])
-    for name, value in measure(record, codes).items():
-        print(f"{name} = {value:.6g}")
+    return measure(record, codes)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (command_bench.BenchError, waveform.WaveformError, ValueError) as error:
-        print(f"rejection: {error}", file=sys.stderr)
-        sys.exit(1)
+    command_bench.report("rejection", main)

@@ -32,13 +32,8 @@ def main():
     figures["analog_mw"] = figures["supply_mw"]
     figures["sequencer_mw"] = sequencer_mw
     figures["supply_mw"] = figures["analog_mw"] + sequencer_mw
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    return figures
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (command_bench.BenchError, waveform.WaveformError, ValueError) as error:
-        print(f"system: {error}", file=sys.stderr)
-        sys.exit(1)
+    command_bench.report("system", main)

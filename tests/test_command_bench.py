@@ -55,3 +55,19 @@ def test_figure_must_be_one_number():
     with pytest.raises(command_bench.BenchError):
         command_bench.figure("a = nan\n", "a")
     assert command_bench.figure("x = 1\n a = -2.5e-3\n", "a") == -2.5e-3
+
+
+def test_report_prints_each_figure(capsys):
+    command_bench.report("bench", lambda: {"gain_db": 19.5, "power_mw": 58.25})
+    assert capsys.readouterr().out.splitlines() == ["gain_db = 19.5", "power_mw = 58.25"]
+
+
+def test_report_fails_on_a_bench_error(capsys):
+    def broken():
+        raise command_bench.BenchError("no waveform")
+    with pytest.raises(SystemExit) as stop:
+        command_bench.report("bench", broken)
+    assert stop.value.code == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "bench: no waveform" in captured.err

@@ -4,6 +4,7 @@ import math
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -68,3 +69,14 @@ def figure(log, name):
     if not math.isfinite(value):
         raise BenchError(f"{name}: {values[0]} is not finite")
     return value
+
+
+def report(bench, measure):
+    """Prints each figure that measure returns as 'name = value'; any failure exits 1."""
+    try:
+        figures = measure()
+    except (BenchError, ValueError) as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        sys.exit(1)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")

@@ -11,7 +11,7 @@ from rfdac import PERIOD_S, TS_S, spectrum  # noqa: E402
 
 FULL_END_S = 290e-9
 HALF_END_S = 580e-9
-ZERO_END_S = 870e-9
+ZERO_END_S = 780e-9
 CARRIER_PERIODS = 12
 # two periods of the half-density pattern, so its ripple averages out
 READING_S = 16 * TS_S

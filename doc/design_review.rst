@@ -120,7 +120,7 @@ The plan was reviewed before design work (R1 to R9), the first transistor-level 
    * - R22
      - Pattern segments of 230 ns in the system bench broke the settling rule.
      - low
-     - 290 ns a pattern: five time constants and twelve common periods.
+     - 290 ns for the full tone and for the half density, five time constants and twelve common periods. The zero code has no carrier window and runs 200 ns, five time constants and more than the test pin's 150 ns settling.
      - ``carrier`` and ``detector_error`` rows.
    * - R23
      - The sequencer at transistor level took four fifths of every whole-circuit run.

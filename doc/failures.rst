@@ -76,10 +76,13 @@ Hand-overs that did not follow the switch threshold
    The switches conduct above V_cm + V_th, 50% of vdd at ff and 68% at ss_cold, and adjacent phases crossed near a fixed fraction of vdd, which left a 27 ps gap at ss_cold and a 12 ps overlap at ff_cold. A starving device at 0.55 vdd and 48 um made the phases overlap by half a period at ss_cold, and a metal resistor in the light stage's pull-up made the shift depend on process (+15 to +22 ps). The light stage now pulls down through a 120 um device with its gate at 0.62 vdd, so the phases fall later where the threshold is high, and a poly resistor in the pull-up's gate centres the hand-overs, which now stay within -8.9 to +4.9 ps at every corner and crossing (``quad_gen`` bench).
 
 Edge offset following the process but not the passives
-   A delay of four inverters in the DAC drivers, standing in for the new clock input's longer delay, followed the process corner but not the resistor corner: the edge offset read +27.3 ps at ss_hot_low against -13.8 ps at ss_hot, and -54.4 ps at ss_cold (``retime`` bench). The DAC's clock path now copies the quad_gen clock input itself, which keeps the offset within -28.4 to -49.2 ps over the corners and crossings at a -18 ps skew. That later retiming edge cut the hold margin to 79 ps at ff_cold, so the codes now pass four small inverters ahead of the decode (hold at least 107 ps).
+   A delay of four inverters in the DAC drivers, standing in for the new clock input's longer delay, followed the process corner but not the resistor corner: the edge offset read +27.3 ps at ss_hot_low against -13.8 ps at ss_hot, and -54.4 ps at ss_cold (``retime`` bench). The DAC's clock path now copies the quad_gen clock input itself, which kept the offset within -28.4 to -49.2 ps over the corners and crossings at a -18 ps skew (``retime`` bench). The skew is now -8 ps, which moves every offset 10 ps toward the boundary. That later retiming edge cut the hold margin to 79 ps at ff_cold, so the codes now pass four small inverters ahead of the decode (hold at least 107 ps).
 
 Supply row at tt
-   With the clock-input copy and the wider DAC units the supply read 60.46 mW at tt against 60 mW (``system`` bench). Each DAC half now has 365 units instead of 375, 14.6 mA full scale.
+   With the clock-input copy and the wider DAC units the supply read 60.46 mW at tt against 60 mW (``system`` bench). Each DAC half now has 365 units instead of 375, 14.6 mA full scale, which gave 59.55 mW and -14.18 dBm at tt in a single run of the bench.
+
+System bench over its CPU budget
+   With the clock-input copies and the stages at the switches, the system bench took 15.0 minutes at ff_cold in CI on a machine where the first landed tt system run took 36.0 CPU-minutes, 2% over the budget of 4.5 minutes on the reference machine. The klu solver took a quarter off each whole-circuit deck, and the zero-code pattern, which needs no carrier window, was cut from 290 to 200 ns.
 
 Magic script errors
    A Tcl procedure named ``switch`` replaced Tcl's own command and broke the kit's generator scripts, so it was renamed. Tcl errors in a Magic batch script do not stop Magic, so an incomplete GDS was written once; the drawing now runs inside ``catch`` and exits 1 on an error.

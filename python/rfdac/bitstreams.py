@@ -17,10 +17,10 @@ REJECTION_OFFSET_HZ = 50e6
 REJECTION_AMPLITUDE = 0.2
 REJECTION_CODES = 280
 
-# system bench: reset for two cycles, then full tone, half density and zero code for 290 ns each
+# system bench: reset for two cycles, then full tone and half density for 290 ns each, and zero code for 200 ns
 SYSTEM_RESET_CYCLES = 3
 SYSTEM_MODE_CHANGES_S = ((290e-9, (1, 1)), (580e-9, (0, 1)))
-SYSTEM_STOP_S = 880e-9
+SYSTEM_STOP_S = 790e-9
 REJECTION_STOP_S = 460e-9
 
 SEQUENCER_RESET_CYCLES = 4
@@ -160,7 +160,7 @@ def write(folder):
     what = "tones at fs/4 and fs/4 -/+ 50 MHz, 0.2 of full scale each, sampled from 0.525 ns"
     (folder / "rejection_codes.txt").write_text(code_text(codes, what))
     (folder / "rejection_pins.txt").write_text(digital_text(rejection_pins(codes), what))
-    what = "reset, then full tone, half density and zero code from 0, 290 and 580 ns"
+    what = "reset, then full tone, half density and zero code from 0, 290 and 580 ns to 780 ns"
     (folder / "system_pins.txt").write_text(digital_text(system_pins(), what))
 
     rows = sequencer_stimulus()

@@ -82,7 +82,7 @@ Supply row at tt
    With the clock-input copy and the wider DAC units the supply read 60.46 mW at tt against 60 mW (``system`` bench). Each DAC half now has 365 units instead of 375, 14.6 mA full scale, which gave 59.55 mW and -14.18 dBm at tt in a single run of the bench.
 
 System bench over its CPU budget
-   With the clock-input copies and the stages at the switches, the system bench took 15.0 minutes at ff_cold in CI on a machine where the first landed tt system run took 36.0 CPU-minutes, 2% over the budget of 4.5 minutes on the reference machine. The klu solver took a quarter off each whole-circuit deck, and the zero-code pattern, which needs no carrier window, was cut from 290 to 200 ns.
+   With the clock-input copies and the stages at the switches, the system bench took 15.0 minutes at ff_cold in CI on a machine where the first landed tt system run took 36.0 CPU-minutes, 2% over the budget of 4.5 minutes on the reference machine. The klu solver took a quarter off each whole-circuit deck, and the zero-code pattern, which needs no carrier window, was cut from 290 to 200 ns. The bench then took 14.4 minutes at ff_cold in the next clean-clone CI run, about 4.4 on the reference machine.
 
 Magic script errors
    A Tcl procedure named ``switch`` replaced Tcl's own command and broke the kit's generator scripts, so it was renamed. Tcl errors in a Magic batch script do not stop Magic, so an incomplete GDS was written once; the drawing now runs inside ``catch`` and exits 1 on an error.

@@ -13,21 +13,76 @@ bist-rf-dac is a 433.92 MHz direct-digital-to-RF transmitter IP for a sensor-nod
 
 ## Results
 
-All figures below come from one `signoff run` of each configuration in a clean clone under `.ci/run` (RUN_NOTE). They are on the schematic: every block at transistor level with junction areas and estimated wire loads, the sequencer as its gate netlist (at transistor level in the short benches, as logic in the whole-circuit ones). npath is drawn and passes DRC, LVS and extraction in `signoff/core.toml`, but the whole-circuit benches do not simulate its extraction yet, so no figure here is from an extracted layout. Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_cold (1.98 V, -40 C), with resistors and capacitors high at the slow corners and low at the fast one.
+All figures below come from one `signoff run` of each configuration in a clean clone under `.ci/run` (commit 787231d, on the 8-core machine of this landing). They are on the schematic: every block at transistor level with junction areas and estimated wire loads, the sequencer as its gate netlist (at transistor level in the short benches, as logic in the whole-circuit ones, whose supply power adds the sequencer's from a short transistor-level run). npath's schematic carries no wire loads, so that it matches its layout, and the top netlist stands in its extracted output-trunk capacitance. npath is drawn and passes DRC, LVS and extraction in `signoff/core.toml`, but the whole-circuit benches do not simulate its extraction yet, so no figure here is from an extracted layout. Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_cold (1.98 V, -40 C), with resistors and capacitors high at the slow corners and low at the fast one.
 
-RESULTS_TABLE
+| row | limit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| carrier, full tone (dBm) | at least -15 at tt, -20 elsewhere | -14.18 | -16.30 | -16.12 | -12.59 |
+| rejection at fc - 50 MHz (dB) | at least 15 | 18.98 | 20.06 | 18.15 | 17.96 |
+| rejection at fc + 50 MHz (dB) | at least 15 | 18.81 | 20.21 | 18.17 | 17.82 |
+| supply power, full tone (mW) | at most 60 at tt | 59.54 |  |  |  |
+| detector error, half density (dB) | within 1.5 | 0.21 | 0.30 | 0.39 | 0.42 |
+| start-up time (ns) | at most 2000 | 1014 | 1284 | 1124 | 917 |
+| reference current at 5 us (uA) | at least 1 | 20.3 | 15.2 | 15.1 | 26.9 |
 
 The rows on the model (noise floor, SNDR and agreement) and on the logic (bench, reset test and flow) are not built yet and stand in `signoff/pending`.
 
-DESIGN_TABLE
+| design figure | budget | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| DAC edge from the nearest phase boundary (ps) | -50 to 0 | -19.8 | -29.2 | -21.4 | -17.7 |
+| the same, retime bench (ps) | -50 to 0 | -20.0 | -29.0 | -21.9 | -18.4 |
+| output common mode (V) | at most 0.5 | 0.379 | 0.312 | 0.337 | 0.422 |
+| hand-over 12 at the conduction level (ps) | within 10 | -7.9 | +1.6 | -2.6 | -9.7 |
+| hand-over 23 at the conduction level (ps) | within 10 | -7.6 | +3.6 | -1.6 | -9.2 |
+| hand-over 34 at the conduction level (ps) | within 10 | -7.9 | +1.6 | -2.6 | -9.7 |
+| hand-over 41 at the conduction level (ps) | within 10 | -7.6 | +3.6 | -1.6 | -9.2 |
+| phase 1 width at the conduction level (ps) | 556.1 to 596.1 | 587.5 | 575.7 | 578.2 | 587.9 |
+| phase 2 width at the conduction level (ps) | 556.1 to 596.1 | 580.3 | 572.7 | 577.8 | 583.3 |
+| phase 3 width at the conduction level (ps) | 556.1 to 596.1 | 587.5 | 574.8 | 579.2 | 587.9 |
+| phase 4 width at the conduction level (ps) | 556.1 to 596.1 | 580.4 | 571.9 | 578.8 | 583.3 |
+| slowest phase edge, 20-80% (ps) | at most 50 at ss |  | 42.6 | 46.8 |  |
+| quad_gen with its stages (mW) | at most 24 at tt | **26.94** |  |  |  |
+| filter switch on-resistance (ohm) | 1.2 at tt, 2 at ss_hot | 1.05 |  |  1.96 |  |
+| filter transfer at 1 MHz below fc (dB) | at least 20 | 23.65 | 23.31 | **18.86** | 26.56 |
+| filter transfer at 2fc below fc (dB) | at least 20 | 23.77 | 23.57 | **19.17** | 26.22 |
+| strap metal of the worst path (ohm) | at most 0.2 | 0.035 | 0.031 | 0.054 | 0.021 |
+| DAC source unit headroom (mV) | at least 100 | 197 | 153 | 155 | 238 |
+| DAC cascode unit headroom (mV) | at least 100 | 433 | 328 | 342 | 534 |
+| retiming setup (ps) | at least 100 | 1505 | 1384 | 1396 | 830 |
+| retiming hold (ps) | at least 100 | 173 | 262 | 266 | 136 |
+| I R_L change over -40 to 125 C (%) | within 10 | -3.1 | -4.2 | -4.2 | -2.2 |
+| detector shift, 100 mV at fc (mV) | at least 3 | 5.3 | 7.2 | 5.5 | 4.6 |
+| detector law error (dB) | within 1 | -0.07 | -0.12 | -0.07 | -0.06 |
+| detector settling to 1% (ns) | at most 150 | 65 | 77 | 94 | 49 |
+| detector input load (fF) | at most 500 | 105 | 96 | 89 | 118 |
+| gate-level sequencer mismatches | 0 | 0 | 0 | 0 | 0 |
 
-CROSSED_TABLE
+The DAC halves, six fixed-seed samples at tt and at ss_cold (`dac_mismatch` bench): (I_A - I_B)/I from -0.165 to +0.161% against the project's limit of 1%, and the halves' current steps from -1.9 to +2.7 ps apart against 5 ps.
+
+The crossings in `signoff/crossed.toml`, on the same run (rejection and the filter rows run at ss_hot_low alone, the filter's worst case):
+
+| crossed row | limit | ss_hot_low | ff_hot_low | ss_cold_low | sf_cold | fs_cold | ff_cold_high |
+|---|---|---|---|---|---|---|---|
+| rejection at fc - 50 MHz (dB) | at least 15 | 16.41 |  |  |  |  |  |
+| rejection at fc + 50 MHz (dB) | at least 15 | 16.41 |  |  |  |  |  |
+| hand-over 12 (ps) | within 10 | -7.2 | -7.8 | -2.4 | -0.2 | -4.0 | -5.0 |
+| hand-over 23 (ps) | within 10 | -6.4 | -7.3 | -0.7 | +0.7 | -2.9 | -4.6 |
+| phase 1 width (ps) | 556.1 to 596.1 | 587.7 | 586.0 | 584.7 | 579.6 | 585.1 | 584.1 |
+| phase 2 width (ps) | 556.1 to 596.1 | 578.1 | 581.3 | 570.7 | 572.5 | 574.5 | 577.8 |
+| DAC source headroom (mV) | at least 100 | 137 | 198 | 141 | 143 | 221 | 255 |
+| DAC cascode headroom (mV) | at least 100 | 237 | 141 | 244 | 292 | 252 | 618 |
+| DAC output common mode (V) | at most 0.5 | 0.341 | 0.416 | 0.320 | 0.300 | 0.407 | 0.417 |
+| filter switch on-resistance (ohm) | at most 2 | 1.96 |  |  |  |  |  |
+| filter transfer at 1 MHz below fc (dB) | at least 20 | 18.88 |  |  |  |  |  |
+| filter transfer at 2fc below fc (dB) | at least 20 | 19.20 |  |  |  |  |  |
 
 Figures in bold miss their budget, and each stands in `signoff/pending` with its reason. The hand-over is positive for a gap and negative for an overlap.
 
 ### CI cost
 
-CPU_NOTE
+The same clean-clone `.ci/run` took 156.8 CPU-minutes (user plus system) and 33 minutes on 8 cores. On this machine the first landed tt system run took 36.0 CPU-minutes (`signoff sim signoff/rfdac.toml system --corner tt` on the landed commit, with other runs beside it), against 11.0 where it landed, so these scale to about 47.9 CPU-minutes for `.ci/run` on that machine. The slowest bench corner is `system` at ff_cold, 14.4 minutes in that run (about 4.4 on that machine), then `system` at tt (12.4) and `rejection` at ff_cold (7.7). The core's DRC takes 13 minutes of one core.
+
+npath is drawn in `layout/core.tcl` (plot in `doc/layout.png`): 0.663 mm2 (`npath.area_um2` of `signoff/core.toml`), 54 pF of extracted wiring, and 0.021 to 0.054 ohm of strap metal in its worst path over tt, ss_hot and ff_cold on the extracted netlist. quad_gen is not drawn yet.
 
 ## Use
 

@@ -7,11 +7,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 import numpy as np  # noqa: E402
 
-from rfdac import PERIOD_S, TS_S, spectrum  # noqa: E402
+from rfdac import PERIOD_S, TS_S, bitstreams, spectrum  # noqa: E402
 
-FULL_END_S = 290e-9
-HALF_END_S = 580e-9
-ZERO_END_S = 780e-9
+(FULL_END_S, _), (HALF_END_S, _) = bitstreams.SYSTEM_MODE_CHANGES_S
+ZERO_END_S = bitstreams.SYSTEM_END_S
 CARRIER_PERIODS = 12
 # two periods of the half-density pattern, so its ripple averages out
 READING_S = 16 * TS_S

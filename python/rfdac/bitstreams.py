@@ -20,7 +20,8 @@ REJECTION_CODES = 280
 # system bench: reset for two cycles, then full tone and half density for 290 ns each, and zero code for 200 ns
 SYSTEM_RESET_CYCLES = 3
 SYSTEM_MODE_CHANGES_S = ((290e-9, (1, 1)), (580e-9, (0, 1)))
-SYSTEM_STOP_S = 790e-9
+SYSTEM_END_S = 780e-9
+SYSTEM_STOP_S = SYSTEM_END_S + 10e-9
 REJECTION_STOP_S = 460e-9
 
 SEQUENCER_RESET_CYCLES = 4

@@ -36,7 +36,7 @@ cases: build/cases/rejection_codes.txt
 
 layout: build/layout/npath.gds
 
-build/layout/npath.gds: layout/core.tcl design/npath.spice
+build/layout/npath.gds: layout/core.tcl layout/npath.tcl design/npath.spice
 	mkdir -p build/layout
 	OUT=$(CURDIR)/build/layout magic -dnull -noconsole \
 		-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl \

@@ -9,12 +9,12 @@ export PYTHONPATH := $(CURDIR)/python
 # yosys-abc hangs with a long TMPDIR
 export TMPDIR := /tmp
 
-.PHONY: all build sequencer cosim cases layout test pytest signoff clean
+.PHONY: all build sequencer cosim cases layout merged test pytest signoff clean
 
 all: build
 	signoff sim signoff/rfdac.toml system --corner tt
 
-build: sequencer cosim cases layout
+build: sequencer cosim cases layout merged
 
 sequencer: build/sequencer/sequencer.spice
 
@@ -43,8 +43,16 @@ build/layout/npath.gds: layout/core.tcl layout/npath.tcl design/npath.spice
 		> build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	test -s $@
 
+# the drawn blocks extracted, with their fingers and capacitor units merged for simulation
+merged: build/merged/npath.spice
+
+build/merged/%.spice: build/layout/%.gds python/rfdac/merge.py
+	mkdir -p build/merged
+	signoff extract signoff/core.toml $*
+	$(PYTHON) -m rfdac.merge build/extracted/$*.spice $@
+
 doc/layout.png: build/layout/npath.gds layout/plot.py
-	$(PYTHON_EXE) layout/plot.py $< $@
+	$(PYTHON) layout/plot.py $< $@
 
 build/cases/rejection_codes.txt: $(wildcard python/rfdac/*.py)
 	$(PYTHON) -m rfdac.bitstreams build/cases

@@ -18,20 +18,22 @@ xdut vdd vss clk_lo2 ph1 ph2 ph3 ph4 quad_gen
 vcm cm 0 0.38
 xfilter vdd_npath vss cm cm ph1 ph2 ph3 ph4 npath
 
-* threshold probe, one 7 um finger of the switch at the same common mode and body
-* vth is the gate voltage above cm at 100 nA x W/L with 50 mV across the channel.
+* threshold probe, 128 fingers of 7 um as in the switch, at the same common mode and body
+* vth is the gate voltage above cm at 100 nA x W/L with 50 mV across the channel. The probe
+* carries mult with its m, so a mismatch sample draws the threshold of a whole switch and
+* not that of one finger, which would move the conduction level by about 7 mV a sample.
 * The gate ramps slowly during the transient, because a dc sweep of the whole deck
 * falls into gmin stepping at every point at the cold corners.
 vgt gt 0 pwl(0 0.5 27.7n 1.4)
 vdt dt 0 0.43
-xvt dt gt cm vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.6 ps=14.6
+xvt dt gt cm vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.6 ps=14.6 m=128 mult=128
 
 .control
 save v(clk_lo2) v(vdd) i(vsup) i(vmeter) i(vdt) v(gt) v(xfilter.g1) v(xfilter.g2) v(xfilter.g3) v(xfilter.g4)
 
 * twelve lo periods, measured over the last four
 tran 2p 27.7n 0 5p
-meas tran vgon find v(gt) when i(vdt)=-4.667u
+meas tran vgon find v(gt) when i(vdt)=-597.3u
 let vth = vgon - 0.38
 let lvl = vgon
 set lvl = "$&lvl"

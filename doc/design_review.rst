@@ -81,7 +81,7 @@ The plan was reviewed before design work (R1 to R9), the first transistor-level 
      - Each DAC half was one mismatch draw, because ``m`` copies without ``mult`` share one draw.
      - medium
      - Every ``m`` copy carries ``mult`` of the same value.
-     - The DAC mismatch rows at six fixed-seed samples.
+     - The mismatch rows of the DAC halves, the phases and the filter's rejection estimate, at six fixed-seed samples each.
    * - R15
      - The DAC stack and the clk_lo2 input buffer fail at crossed corners that the supply, temperature and passive ranges allow.
      - medium

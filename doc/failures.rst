@@ -95,3 +95,12 @@ Ideal wire loads and metal resistor sizes in lvs
 
 Output trunk under the other output's straps
    The first floorplan ran the outn straps under the outp trunk, which gave outp 1.02 pF of wiring against 0.61 pF on outn. The outn trunk now runs above the switch row, and the outputs carry 0.61 and 0.67 pF.
+
+Phase hand-overs under mismatch
+   With six fixed-seed mismatch samples on the ``quad_gen`` bench, the hand-overs reached -14.44 ps at tt and -13.63 ps at ff_cold against -10 ps, and the ph3 width 596.60 ps at tt against 596.1 ps. The spread arises inside quad_gen. In every sample at tt the switch-gate widths at the conduction level are the quad_gen output widths at half the supply plus 11.7 to 12.7 ps, so the npath stages add about 0.5 ps at most. Two effects were seen in a scratch deck with more probes. The clock pair's high time moved from 584.7 ps to between 581.8 and 600.8 ps of its 1152.3 ps period, which alternates the widths by up to 21 ps. Adjacent phases also fall and rise through separate buffers, NAND gates and light stages, which moved single hand-overs by up to 7 ps. The nominal hand-overs sit at -7.6 to -9.7 ps, near the overlap limit, so there is no room for this spread. The fix is not made yet. It needs the hand-overs centred near 0 ps, which also brings the widths to the middle of their window, and larger sense inverters, replica and edge-path devices in quad_gen. The misses stand in ``signoff/pending``.
+
+Threshold probe with its own mismatch
+   The ``quad_gen`` bench took the conduction level from one 7 um finger, which under mismatch drew a threshold of its own, so the level moved by about 7 mV (one sigma) from sample to sample and the widths and hand-overs by up to 0.53 ps. The probe now has m and mult of 128, so it draws the spread of a whole switch (0.6 mV), and the figures without mismatch are unchanged.
+
+Switch pair ratio from a one-sided drive
+   The first cut of the ``npath_mismatch`` bench drove only outp in its AC runs and read a 0.71% difference between the two switches of a pair without mismatch. The common-mode swing sent capacitive current through the switch junctions and gates, so the two switches did not carry the same current. Both outputs are now driven in antiphase, and the difference reads 0 without mismatch.

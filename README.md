@@ -59,6 +59,8 @@ The rows on the model (noise floor, SNDR and agreement) and on the logic (bench,
 
 The DAC halves, six fixed-seed samples at tt and at ss_cold (`dac_mismatch` bench): (I_A - I_B)/I from -0.165 to +0.161% against the project's limit of 1%, and the halves' current steps from -1.9 to +2.7 ps apart against 5 ps.
 
+The phases and the filter, six fixed-seed samples at tt and at ff_cold, come from `signoff sim` runs and not from the clean-clone run. On the `quad_gen` bench the phase widths ran from 570.6 to 596.6 ps (window 556.1 to 596.1) and the hand-overs from -14.4 to -3.9 ps (limit 10 ps either way). Hand-overs 12, 23 and 41 and the ph3 width miss in some samples and stand in `signoff/pending`. On the `npath_mismatch` bench, with ideal phases, the rejection estimate ran from 18.61 to 18.64 dB at tt and from 17.34 to 17.37 dB at ff_cold against 15 dB, and the two switches of a pair differed by at most 0.17% in on-resistance.
+
 The crossings in `signoff/crossed.toml`, on the same run (rejection and the filter rows run at ss_hot_low alone, the filter's worst case):
 
 | crossed row | limit | ss_hot_low | ff_hot_low | ss_cold_low | sf_cold | fs_cold | ff_cold_high |

@@ -104,3 +104,9 @@ Threshold probe with its own mismatch
 
 Switch pair ratio from a one-sided drive
    The first cut of the ``npath_mismatch`` bench drove only outp in its AC runs and read a 0.71% difference between the two switches of a pair without mismatch. The common-mode swing sent capacitive current through the switch junctions and gates, so the two switches did not carry the same current. Both outputs are now driven in antiphase, and the difference reads 0 without mismatch.
+
+Phase generator power at tt
+   quad_gen with its runs and the stages in npath took 26.94 mW at tt against 24 mW (``quad_gen`` bench), 21.1 mW of it in the npath stages: the eight switch gates take about 11 mW and the last stage's own input and junctions most of the rest. Three attempts were run. A smaller last stage behind a stronger pre-driver, and separate skewed pre-drivers for each switch pair, each moved the power by under 2 mW. Cutting the last stage's pull-up from 720 to 480 um gave 24.80 mW at tt, but at ss_hot the hand-overs opened to +14 ps and the slowest edge to 54.8 ps, outside their rows, so it was not kept. The row stays pending. It conflicts with the filter transfer at ss_hot, which needs wider switches.
+
+Filter transfer at ss_hot
+   The transfer at 1 MHz and at 2fc below fc read 18.86 and 19.17 dB at ss_hot against 20 dB (``npath`` bench, 896 um switches at 1.95 ohm). Three attempts were run. Switches of 1050 um gave 19.6 and 19.9 dB. Switches of 1344 um with both npath stages 1.5 times larger gave 21.32 and 21.66 dB at ss_hot, but quad_gen then took 38.6 mW at tt against 24 mW, so they were not kept. The rows stay pending, since the switch width that meets them misses the power row by more than the present one.

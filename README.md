@@ -82,7 +82,7 @@ Figures in bold miss their budget, and each stands in `signoff/pending` with its
 
 The same clean-clone `.ci/run` took 156.8 CPU-minutes (user plus system) and 33 minutes on 8 cores. On this machine the first landed tt system run took 36.0 CPU-minutes (`signoff sim signoff/rfdac.toml system --corner tt` on the landed commit, with other runs beside it), against 11.0 where it landed, so these scale to about 47.9 CPU-minutes for `.ci/run` on that machine. The slowest bench corner is `system` at ff_cold, 14.4 minutes in that run (about 4.4 on that machine), then `system` at tt (12.4) and `rejection` at ff_cold (7.7). The core's DRC takes 13 minutes of one core.
 
-npath is drawn in `layout/core.tcl` (plot in `doc/layout.png`): 0.663 mm2 (`npath.area_um2` of `signoff/core.toml`), 54 pF of extracted wiring, and 0.021 to 0.054 ohm of strap metal in its worst path over tt, ss_hot and ff_cold on the extracted netlist. quad_gen is not drawn yet.
+npath is drawn in `layout/core.tcl` (plot in `doc/layout.png`): 0.637 mm2 (`npath.area_um2` of `signoff/core.toml`), 54 pF of extracted wiring, and 0.021 to 0.054 ohm of strap metal in its worst path over tt, ss_hot and ff_cold on the extracted netlist. quad_gen is not drawn yet.
 
 ## Use
 

@@ -97,7 +97,7 @@ Output trunk under the other output's straps
    The first floorplan ran the outn straps under the outp trunk, which gave outp 1.02 pF of wiring against 0.61 pF on outn. The outn trunk now runs above the switch row, and the outputs carry 0.61 and 0.67 pF.
 
 Output trunks fed from one end
-   The first drawn npath had a single 846 um switch row with its outp and outn trunks on met4, 20 um wide, along the whole row and pinned at its left end. The trunks were in no netlist, so the capacitance-only extraction hid them. Fed from one end, a trial put 3.4 ohm (tt) and 5.2 ohm (ss_hot) of metal on the far path, against 0.2 ohm. A shorter single row does not cure it, because every plate strap crosses a trunk and a wider trunk makes longer straps: a hand estimate gives about 0.28 ohm at ss_hot for the outer pairs whatever the row's size. The switches now stand in two rows, x's pairs facing capacitor x and y's pairs facing capacitor y, with both trunks between the rows (outp on met4 under outn on met5) and their pins in the middle, where the p switches' columns meet. No strap crosses a trunk. Every trunk segment and strap is a kit metal resistor, and the worst path holds 0.042 ohm at tt and 0.066 ohm at ss_hot (``npath`` bench, schematic). The turns from the trunks into the switch columns are not in the netlist, and a hand estimate of the metal sheet puts them at about 0.03 ohm more at ss_hot.
+   The first drawn npath had a single 846 um switch row with its outp and outn trunks on met4, 20 um wide, along the whole row and pinned at its left end. The trunks were in no netlist, so the capacitance-only extraction hid them. Fed from one end, a trial put 3.4 ohm (tt) and 5.2 ohm (ss_hot) of metal on the far path, against 0.2 ohm. A shorter single row does not cure it, because every plate strap crosses a trunk and a wider trunk makes longer straps: a hand estimate gives about 0.28 ohm at ss_hot for the outer pairs whatever the row's size. The switches now stand in two rows, x's pairs facing capacitor x and y's pairs facing capacitor y, with both trunks between the rows (outp on met4 under outn on met5) and their pins in the middle, where the p switches' columns meet. No strap crosses a trunk. Every trunk segment and strap is a kit metal resistor, and the worst path holds 0.042 ohm at tt and 0.066 ohm at ss_hot (``npath`` bench, schematic). The turns from the trunks into the switch columns are not in the netlist, and a hand estimate of the metal sheet puts them at about 0.025 ohm more at ss_hot.
 
 Switch fingers too tall for the substrate taps
    With 64 fingers of 14 um, the far ends of the switches lay more than 15 um from the substrate tap under the vss rail (Magic's LU.2). The switches now have 72 fingers of 12.44 um, which keeps them within 15 um of the tap on one side.

@@ -11,8 +11,8 @@ xquad vdd vss clk_lo2 ph1 ph2 ph3 ph4 quad_gen
 xnpath vdd vss outp outn ph1 ph2 ph3 ph4 npath
 xdetector vdd vss outp outn pdet test detector
 
-* npath's output trunks as its extraction gives them; its schematic has no wire loads, so that lvs
-* matches, and these stand in until the whole circuit simulates the extracted core
-cwire_npath_outp outp vss 0.61p
-cwire_npath_outn outn vss 0.67p
+* the extraction keeps no capacitance under a kit metal resistor's marker, so the
+* coupling of npath's stacked output trunks (outn on met5 over outp on met4) stands in here,
+* from their drawn overlap
+ctrunks outp outn 0.27p
 .ends rfdac_analog

@@ -13,6 +13,6 @@ xdetector vdd vss outp outn pdet test detector
 
 * the extraction keeps no capacitance under a kit metal resistor's marker, so the
 * coupling of npath's stacked output trunks (outn on met5 over outp on met4) stands in here,
-* from their drawn overlap
+* as a hand estimate from their drawn overlap
 ctrunks outp outn 0.27p
 .ends rfdac_analog

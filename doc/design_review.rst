@@ -45,8 +45,8 @@ The plan was reviewed before design work (R1 to R9), the first transistor-level 
    * - R7
      - The simulation cost was underestimated, and an extracted core with every finger would pass the run limit.
      - high
-     - Whole-circuit decks save only the nodes their figures need, and the sequencer runs as logic in them (R23). The extracted core will be simulated with merged devices once it is drawn.
-     - CPU time of the system bench at tt, recorded with the results. The layout is still to come.
+     - Whole-circuit decks save only the nodes their figures need, and the sequencer runs as logic in them (R23). The drawn core is simulated from its Magic extraction with parallel fingers and capacitor units merged into one instance each (``python/rfdac/merge.py``), which keeps npath at 28 devices.
+     - CPU time of the system bench, recorded with the results in the README.
    * - R8
      - The noise-floor estimate was 17 dB optimistic.
      - low
@@ -65,8 +65,8 @@ The plan was reviewed before design work (R1 to R9), the first transistor-level 
    * - R11
      - A capacitance-only extraction with merged devices hides the metal resistance of the filter paths.
      - medium
-     - The main straps of each path are kit metal resistors in the schematic, so the simulated netlist keeps them.
-     - Still to come with the drawn core: the path-resistance row on the ``npath`` bench.
+     - Every strap and trunk segment of each path is a kit metal resistor, drawn with its marker layer, so the schematic, LVS and the extracted netlist all carry it. The switches stand in two rows with both output trunks between them and the pins in the middle, which keeps every path short.
+     - ``npath_paths`` bench in ``signoff/core.toml`` on the extracted npath (project row ``path_metal``, at most 0.2 ohm at tt, ss_hot and ff_cold), and the ``npath`` bench's ``filter_path_metal`` row.
    * - R12
      - Four separate filter capacitors pass a slow differential input, so the filter had pass bands at DC and 2fc as wide as the one at fc.
      - high
@@ -115,8 +115,8 @@ The plan was reviewed before design work (R1 to R9), the first transistor-level 
    * - R21
      - Path resistance cannot come from a capacitance-only extraction, and a narrowed strap passes DRC and LVS.
      - medium
-     - As R11. The planted layout fault is planned as a narrowed strap.
-     - Still to come with the drawn core.
+     - As R11. A plate strap narrowed to 3 um in a trial moved its path from 0.066 to 0.111 ohm at ss_hot, still inside the budget, so the planted layout fault is a switch drawn onto the wrong plate.
+     - ``path_metal`` row on the extracted npath; the fault ``wrong_plate`` in ``signoff/core.toml``, for lvs.
    * - R22
      - Pattern segments of 230 ns in the system bench broke the settling rule.
      - low

@@ -34,14 +34,14 @@ build/cosim/sequencer.vvp: benches/sequencer_cosim.v build/sequencer/sequencer.s
 
 cases: build/cases/rejection_codes.txt
 
-layout: build/layout/npath.gds
+layout: build/layout/npath.gds build/layout/quad_gen.gds
 
-build/layout/npath.gds: layout/core.tcl layout/npath.tcl design/npath.spice
+build/layout/npath.gds build/layout/quad_gen.gds &: layout/core.tcl layout/npath.tcl layout/quad_gen.tcl design/npath.spice
 	mkdir -p build/layout
 	OUT=$(CURDIR)/build/layout magic -dnull -noconsole \
 		-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl \
 		> build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
-	test -s $@
+	test -s build/layout/npath.gds && test -s build/layout/quad_gen.gds
 
 doc/layout.png: build/layout/npath.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@

@@ -95,18 +95,13 @@ xn1 ph n0 ns vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=6.96 as=6.96 pd=50.
 xns ns vb vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=10 ad=34.8 as=34.8 pd=245.8 ps=245.8 $ starves the fall at high threshold
 .ends
 
-* run to the driver stages beside the switches, 1.5 mm of 3 um metal 3 in four segments
-* at 0.11 ff/um, so 23 ohm and 165 ff
+* run to the driver stages beside the switches, 1.5 mm of 3 um metal 3 in four segments,
+* about 23 ohm; its wire capacitance comes from the extracted layout
 .subckt quad_gen_run near far vss
 rseg1 near m1 sky130_fd_pr__res_generic_m3 w=3 l=375
 rseg2 m1 m2 sky130_fd_pr__res_generic_m3 w=3 l=375
 rseg3 m2 m3 sky130_fd_pr__res_generic_m3 w=3 l=375
 rseg4 m3 far sky130_fd_pr__res_generic_m3 w=3 l=375
-cwire_near near vss 20.6f
-cwire_m1 m1 vss 41.3f
-cwire_m2 m2 vss 41.3f
-cwire_m3 m3 vss 41.3f
-cwire_far far vss 20.6f
 .ends
 
 .subckt quad_gen vdd vss clk_lo2 ph1 ph2 ph3 ph4

@@ -89,7 +89,7 @@ proc drop {x1 y1 x2 y2} {
     rect m2 $x1 $y1 $x2 $y2
     rect via1 $x1 $y1 $x2 $y2
 }
-foreach block {npath} {
+foreach block {npath quad_gen} {
     if {[catch {source $root/layout/$block.tcl} err]} {
         puts stderr "core.tcl: $block: $err"
         exit 1

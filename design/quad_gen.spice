@@ -1,4 +1,5 @@
-* junction areas: ad = as = 0.29 um x W, pd = ps = 2 (W + 0.29 nf)
+* junction areas: ad = as = 0.29 um x W, pd = ps = 2 (W + 0.29 nf) for single fingers; the drawn
+* multi-finger devices share their inner diffusions, 0.33 um long, and end in 0.31 um (0.29 um at l = 0.5)
 
 .subckt quad_gen_inv in out vdd vss wn=1 wp=2 nf=1
 xn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf={nf} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29*nf)} ps={2*(wn+0.29*nf)}
@@ -12,8 +13,8 @@ xp out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf={nf} ad={0.29*wp} as=
 .subckt quad_gen_input clk ck ckb vdd vss
 
 * gate bias of the first pair, 0.6 vdd
-xrtop vdd vb vss sky130_fd_pr__res_high_po w=0.69 l=50 $ about 24 kohm
-xrbot vb vss vss sky130_fd_pr__res_high_po w=0.69 l=75 $ about 36 kohm, leaves the first tail 0.2 v at ss_cold
+xrtop vdd vb vss sky130_fd_pr__res_high_po w=0.69 l=50 $ about 24 kohm, drawn as two 25 um segments
+xrbot vb vss vss sky130_fd_pr__res_high_po w=0.69 l=75 $ about 36 kohm, leaves the first tail 0.2 v at ss_cold; three 25 um segments
 xcvb vb vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ about 0.5 pf
 
 * ac coupling, a capacitive divider gives about 0.16 v peak to peak
@@ -26,20 +27,20 @@ xcshn inn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ as xcsh
 xrinn inn vb vss sky130_fd_pr__res_high_po w=0.69 l=6 $ as xrinp
 
 * tail bias
-xrbias vdd nb vss sky130_fd_pr__res_high_po w=0.69 l=54 $ about 26 kohm, 40 ua
+xrbias vdd nb vss sky130_fd_pr__res_high_po w=0.69 l=54 $ about 26 kohm, 40 ua; two 27 um segments
 xnbd nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror diode
-xnt1 tail1 nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ five times the diode
-xnt2 tail2 nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same
+xnt1 tail1 nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ five times the diode, two fingers under the pair
+xnt2 tail2 nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ same
 
 * first pair, kept near linear by the small input, so its tail's kick is alike on both edges
-xn1a da inp tail1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 0.1 v overdrive at half the tail
-xn1b db inn tail1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same as xn1a
+xn1a da inp tail1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.65 as=3.1 pd=10.66 ps=21.24 $ about 0.1 v overdrive at half the tail; two fingers, drain in the middle
+xn1b db inn tail1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.65 as=3.1 pd=10.66 ps=21.24 $ same as xn1a
 xr1a vdd da vss sky130_fd_pr__res_high_po w=0.69 l=8.2 $ about 4.4 kohm, so the second tail sits low enough for a wide swing
 xr1b vdd db vss sky130_fd_pr__res_high_po w=0.69 l=8.2 $ same as xr1a
 
 * second pair
-xn2a ea da tail2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as xn1a
-xn2b eb db tail2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as xn1a
+xn2a ea da tail2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.65 as=3.1 pd=10.66 ps=21.24 $ as xn1a
+xn2b eb db tail2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.65 as=3.1 pd=10.66 ps=21.24 $ as xn1a
 xr2a vdd ea vss sky130_fd_pr__res_high_po w=0.69 l=10.3 $ about 5.4 kohm, 1 v swing into the sense inverters
 xr2b vdd eb vss sky130_fd_pr__res_high_po w=0.69 l=10.3 $ same as xr2a
 
@@ -47,7 +48,7 @@ xr2b vdd eb vss sky130_fd_pr__res_high_po w=0.69 l=10.3 $ same as xr2a
 xrep vm vm vdd vss quad_gen_inv wn=1.5 wp=3 $ same size as the sense inverters
 xcsa ea sa sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 0.1 pf, ten times the sense gate
 xcsb eb sb sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ same as xcsa
-xrsa sa vm vss sky130_fd_pr__res_high_po w=0.69 l=40 $ about 19 kohm, 2 ns
+xrsa sa vm vss sky130_fd_pr__res_high_po w=0.69 l=40 $ about 19 kohm, 2 ns; two 20 um segments
 xrsb sb vm vss sky130_fd_pr__res_high_po w=0.69 l=40 $ same as xrsa
 xsa sa fa vdd vss quad_gen_inv wn=1.5 wp=3 $ smaller ones are too slow at ss_cold on a 0.5 v swing
 xsb sb fb vdd vss quad_gen_inv wn=1.5 wp=3 $ same as xsa
@@ -90,9 +91,9 @@ xoqb x qb vdd vss quad_gen_inv wn=2 wp=4 $ same
 .subckt quad_gen_driver a b ph vb vdd vss
 xg a b n0 vdd vss quad_gen_nand2
 xrp n0 gp sky130_fd_pr__res_generic_po w=1 l=4 $ delays the pull-up gate and so every rise, which centres the hand-overs
-xp1 ph gp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=4 ad=13.92 as=13.92 pd=98.32 ps=98.32 $ drives the run and the first stage in npath
-xn1 ph n0 ns vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32 $ same
-xns ns vb vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=10 ad=34.8 as=34.8 pd=245.8 ps=245.8 $ starves the fall at high threshold
+xp1 ph gp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=8 ad=7.92 as=9.66 pd=50.64 ps=63.22 $ drives the run and the first stage in npath; 6 um fingers fit the driver's row
+xn1 ph n0 ns vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.96 as=5.7 pd=25.32 ps=37.9 $ same
+xns ns vb vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=20 ad=19.8 as=21.54 pd=126.6 ps=139.18 $ starves the fall at high threshold; 6 um fingers as xp1
 .ends
 
 * run to the driver stages beside the switches, 1.5 mm of 3 um metal 3 in four segments,
@@ -120,8 +121,8 @@ xbq qb qbuf vdd vss quad_gen_inv wn=3 wp=6 $ same
 xbqb q qbbuf vdd vss quad_gen_inv wn=3 wp=6 $ same
 
 * bias of the starving devices
-xrvt vdd vfall vss sky130_fd_pr__res_high_po w=0.69 l=75 $ about 36 kohm
-xrvb vfall vss vss sky130_fd_pr__res_high_po w=0.69 l=125 $ about 60 kohm, 0.62 vdd
+xrvt vdd vfall vss sky130_fd_pr__res_high_po w=0.69 l=75 $ about 36 kohm, three 25 um segments
+xrvb vfall vss vss sky130_fd_pr__res_high_po w=0.69 l=125 $ about 60 kohm, 0.62 vdd; five 25 um segments
 xcvf vfall vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pf against the gate kick
 
 * phases in time order

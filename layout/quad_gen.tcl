@@ -42,6 +42,11 @@ proc hwire {layer y x1 x2} {
     rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
 }
 
+# long tracks at the metal's minimum width, 0.3 um
+proc thin {layer y x1 x2} {
+    rect $layer $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+}
+
 # one device without guard ring, its diffusion centred at (xc, yc); returns
 # the centres of its source and drain stripes, each widened on met1
 proc transistor {type w l nf xc yc} {
@@ -175,30 +180,34 @@ proc pair_devices {xc wn wp l reach} {
 
 # m3 column joining the n and p stubs at x
 proc stub_column {net x yn yp} {
-    via2 $x $yn
-    via2 $x $yp
-    vwire m3 $x $yn $yp
-    terminal $net $x $yn
+    global row
+    set y1 [expr {max($yn, [dict get $row ntop] - 0.3)}]
+    set y2 [expr {min($yp, [dict get $row pbot] + 0.3)}]
+    via2 $x $y1
+    via2 $x $y2
+    vwire m3 $x $y1 $y2
+    terminal $net $x $y1
 }
 
-proc inverter_column {xc wn wp in out {l 0.15}} {
+proc inverter_column {xc wn wp in out {l 0.15} {side 1}} {
     global row
     set ntop [dict get $row ntop]
     set pbot [dict get $row pbot]
     lassign [pair_devices $xc $wn $wp $l 1.2] yn yp
 
-    # sources to the rails
+    # sources to the rails, drains on m3 on the other side; side -1 mirrors
+    set xs [expr {$xc - $side * 1.05}]
     lassign [dict get $row vss] v1 v2
-    rect m2 [expr {$xc - 1.2}] $v1 [expr {$xc - 0.9}] $yn
+    rect m2 [expr {$xs - 0.15}] $v1 [expr {$xs + 0.15}] $yn
     lassign [dict get $row vdd] v1 v2
-    rect m2 [expr {$xc - 1.2}] $yp [expr {$xc - 0.9}] $v2
+    rect m2 [expr {$xs - 0.15}] $yp [expr {$xs + 0.15}] $v2
 
-    # gate through the channel, drains on m3
+    # gate through the channel
     rect m1 [expr {$xc - 0.145}] [expr {$ntop + 0.16}] [expr {$xc + 0.145}] [expr {$pbot - 0.205}]
     set ym [expr {$ntop + 1.3}]
     stack $xc $ym
     terminal $in $xc $ym
-    stub_column $out [expr {$xc + 0.95}] $yn $yp
+    stub_column $out [expr {$xc + $side * 0.95}] $yn $yp
 }
 
 # transmission gate: n gate to the left of the channel, p gate to the right
@@ -325,10 +334,10 @@ proc phase_driver {sx sy} {
     rect via2 [expr {$sx + 9.3}] [expr {$sy + 12.7}] [expr {$sx + 10.7}] [expr {$sy + 15.3}]
 
     # rails, n well over the p devices
-    rail vss [expr {$sx - 8.0}] [expr {$sx + 23.0}] [expr {$sy + 0.5}] [expr {$sy + 1.5}]
-    rail vdd [expr {$sx - 8.0}] [expr {$sx + 23.0}] [expr {$sy + 24.5}] [expr {$sy + 25.5}]
+    rail vss [expr {$sx - 18.0}] [expr {$sx + 23.0}] [expr {$sy + 0.5}] [expr {$sy + 1.5}]
+    rail vdd [expr {$sx - 18.0}] [expr {$sx + 23.0}] [expr {$sy + 24.5}] [expr {$sy + 25.5}]
     rect nwell [expr {$sx + 0.3}] [expr {$sy + 11.8}] [expr {$sx + 13.9}] [expr {$sy + 26.0}]
-    rect nwell [expr {$sx - 8.2}] [expr {$sy + 24.0}] [expr {$sx + 23.2}] [expr {$sy + 26.0}]
+    rect nwell [expr {$sx - 18.2}] [expr {$sy + 24.0}] [expr {$sx + 23.2}] [expr {$sy + 26.0}]
 }
 
 # pull-up gate resistor, n0 at its lower end and gp at its upper end
@@ -394,34 +403,42 @@ proc tower {x y} {
     via3 $x $y
 }
 
+set eb_stub 15.0
+
 set top quad_gen
 cellname create quad_gen
 load quad_gen
 
-# drivers, runs and their input buses
-set xd 140.0
+# drivers, runs and their input buses; the buses are spread 3 um apart and
+# every tap starts at the leftmost one, so the four buffered phases of the
+# divider see the same wiring
+set xd 150.0
 set slot 26.0
-set buses {ibuf -4.0 ibbuf -3.0 qbuf -2.0 qbbuf -1.0 vfall -5.0}
+set buses {vfall -13.0 ibuf -10.0 qbuf -7.0 ibbuf -4.0 qbbuf -1.0}
+set tap_start [expr {$xd - 10.0}]
 set inputs {1 {ibuf qbuf} 2 {qbbuf ibuf} 3 {ibbuf qbbuf} 4 {qbuf ibbuf}}
+set taps [dict create]
+
+# phases 3 and 4 change places, so each buffered bus spans at most two slots
+set slots {1 3 2 2 4 1 3 0}
 foreach phase {1 2 3 4} {
-    set sy [expr {(4 - $phase) * $slot}]
+    set sy [expr {[dict get $slots $phase] * $slot}]
     phase_driver $xd $sy
     phase_run [expr {$xd + 27.0}] $sy
     lassign [dict get $inputs $phase] a b
     foreach net [list $a $b vfall] x [list 5.0 2.0 15.0] y {9.9 10.8 11.7} {
         set xbus [expr {$xd + [dict get $buses $net]}]
-        hwire m4 [expr {$sy + $y}] [expr {$xbus - 0.26}] [expr {$xd + $x + 0.26}]
+        thin m4 [expr {$sy + $y}] [expr {min($xbus, $tap_start)}] [expr {$xd + $x}]
         via3 $xbus [expr {$sy + $y}]
+        via3 [expr {$xd + $x}] [expr {$sy + $y}]
+        dict lappend taps $net [expr {$sy + $y}]
     }
     pin ph$phase m3 [expr {$xd + 24.5}] [expr {$sy + 5.5}] [expr {$xd + 27.0}] [expr {$sy + 8.5}]
 }
-foreach {net x} $buses {
-    vwire m3 [expr {$xd + $x}] 1.8 [expr {4 * $slot - 2.0}]
-}
 
 # power straps of the drivers, each rail taken up on met3
-set strap_vss [expr {$xd - 7.5}]
-set strap_vdd [expr {$xd - 6.5}]
+set strap_vss [expr {$xd - 17.0}]
+set strap_vdd [expr {$xd - 16.0}]
 rect m3 [expr {$strap_vss - 0.3}] 0.5 [expr {$strap_vss + 0.3}] [expr {4 * $slot}]
 rect m3 [expr {$strap_vdd - 0.3}] 0.5 [expr {$strap_vdd + 0.3}] [expr {4 * $slot}]
 foreach phase {1 2 3 4} {
@@ -430,8 +447,11 @@ foreach phase {1 2 3 4} {
     rect via2 [expr {$strap_vdd - 0.14}] [expr {$sy + 24.6}] [expr {$strap_vdd + 0.14}] [expr {$sy + 25.4}]
 }
 
-# latch row: master and slave, then the polarity buffers
-logic_row 76.0 134.0 62.0 3.0 6.0 130.0
+# latch row: master and slave, then the polarity buffers, each of two
+# columns; the divider's outputs run as equally long tracks 1.8 um apart,
+# the buffered ones below the row
+set rail_end [expr {$xd - 15.5}]
+logic_row 76.0 $rail_end 62.0 3.0 6.0 130.0
 set x 77.0
 foreach {d db clk clkb q qb l} {ib i ckb ck q qb m q qb ck ckb i ib s} {
     gate_column [expr {$x + 2.0}] 2 3 $d x$l $clk $clkb
@@ -440,49 +460,74 @@ foreach {d db clk clkb q qb l} {ib i ckb ck q qb m q qb ck ckb i ib s} {
     inverter_column [expr {$x + 12.4}] 0.42 0.42 xb$l x$l 0.3
     inverter_column [expr {$x + 15.4}] 2 4 xb$l $q
     inverter_column [expr {$x + 18.4}] 2 4 x$l $qb
+    thin m4 73.8 [expr {$x + 3.5}] [expr {$x + 18.4}]
+    thin m4 75.6 [expr {$x + 3.5}] [expr {$x + 18.4}]
     set x [expr {$x + 20.4}]
 }
 foreach {source buffered} {ib ibuf i ibbuf qb qbuf q qbbuf} {
     inverter_column [expr {$x + 1.2}] 3 6 $source $buffered
     set x [expr {$x + 3.0}]
 }
-tracks {ck 63.2 ckb 64.1 i 65.0 ib 65.9 q 66.8 qb 67.7 ibuf 69.8 ibbuf 70.7 qbuf 71.6 qbbuf 72.5
-    xm 73.4 xs 73.4 xbm 74.3 xbs 74.3}
-foreach net {ibuf ibbuf qbuf qbbuf} {
-    lassign [dict get $row track $net] y x1 x2
-    set xbus [expr {$xd + [dict get $buses $net]}]
-    hwire m4 $y [expr {$x1 - 0.26}] [expr {$xbus + 0.26}]
-    via3 $xbus $y
+tracks {ck 63.0 ckb 64.8 i 66.6 ib 68.4 q 70.2 qb 72.0 xm 73.8 xs 73.8 xbm 75.6 xbs 75.6
+    ibuf 55.4 ibbuf 57.2 qbuf 59.0 qbbuf 60.8}
+set span1 77.5
+set span2 [expr {$x + 0.5}]
+foreach net {i ib q qb} {
+    thin m4 [lindex [dict get $row track $net] 0] $span1 $span2
 }
+set bus_end [expr {$xd + [dict get $buses qbbuf]}]
+foreach net {ibuf ibbuf qbuf qbbuf} {
+    set y [lindex [dict get $row track $net] 0]
+    thin m4 $y [expr {$span2 - 12.0}] $bus_end
+    via3 [expr {$xd + [dict get $buses $net]}] $y
+    dict lappend taps $net $y
+}
+
+# buses from their feed to their taps, the shorter ones run on downwards
+# to the length of the longest
+set length 0
+foreach net {ibuf ibbuf qbuf qbbuf} {
+    set ys [dict get $taps $net]
+    set length [expr {max($length, [tcl::mathfunc::max {*}$ys] - [tcl::mathfunc::min {*}$ys])}]
+}
+foreach net {ibuf ibbuf qbuf qbbuf} {
+    set ys [dict get $taps $net]
+    set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.26}]
+    set x [expr {$xd + [dict get $buses $net]}]
+    rect m3 [expr {$x - 0.15}] [expr {$y2 - 0.52 - $length}] [expr {$x + 0.15}] $y2
+}
+set x [expr {$xd + [dict get $buses vfall]}]
+rect m3 [expr {$x - 0.15}] 1.8 [expr {$x + 0.15}] [expr {4 * $slot - 2.0}]
 set latch_row $row
 foreach {v x} [list vss $strap_vss vdd $strap_vdd] {
     lassign [dict get $row $v] y1 y2
     rect via2 [expr {$x - 0.14}] [expr {$y1 + 0.1}] [expr {$x + 0.14}] [expr {$y2 - 0.1}]
 }
 
-# clock chain row: replica, the two sense inverters and their equal chains
-logic_row 100.0 134.0 80.0 4.0 12.0 130.0
+# clock chain row: replica, the two sense inverters and their equal chains;
+# the a chain runs to the left as the mirror of the b chain
+logic_row 100.0 $rail_end 80.0 4.0 12.0 130.0
 set x 102.0
-foreach {wn wp in net} {1.5 3 vm vm 1.5 3 sa fa 2.5 5 fa ga 4 12 ga ckb 0.6 1.2 ck ckb
-    0.6 1.2 ckb ck 4 12 gb ck 2.5 5 fb gb 1.5 3 sb fb} {
-    inverter_column $x $wn $wp $in $net
+foreach {wn wp in net side} {0.6 1.2 ck ckb -1 4 12 ga ckb -1 2.5 5 fa ga -1 1.5 3 sa fa -1
+    1.5 3 vm vm 1 1.5 3 sb fb 1 2.5 5 fb gb 1 4 12 gb ck 1 0.6 1.2 ckb ck 1} {
+    inverter_column $x $wn $wp $in $net 0.15 $side
     set x [expr {$x + 3.0}]
 }
-tracks {sa 81.2 sb 82.1 vm 83.0 fa 91.0 fb 91.9 ga 92.8 gb 93.7 ck 95.0 ckb 95.9}
+tracks {sa 81.2 sb 82.1 vm 83.0 fa 91.0 fb 91.0 ga 91.9 gb 91.9 ck 95.0 ckb 95.9}
 foreach {v x} [list vss $strap_vss vdd $strap_vdd] {
     lassign [dict get $row $v] y1 y2
     rect via2 [expr {$x - 0.14}] [expr {$y1 + 0.1}] [expr {$x + 0.14}] [expr {$y2 - 0.1}]
 }
 
-# clock pair down to the latches, right of both rows
-foreach net {ck ckb} x {130.5 131.5} {
+# clock pair down to the latches, right of both rows, over equal lengths
+foreach net {ck ckb} x [list [expr {$xd - 19.5}] [expr {$xd - 18.5}]] {
     set upper [lindex [dict get $row track $net] 0]
-    lassign [dict get $latch_row track $net] lower x1 x2
-    hwire m4 $upper [lindex [dict get $row track $net] 2] [expr {$x + 0.26}]
-    hwire m4 $lower $x2 [expr {$x + 0.26}]
+    set lower [lindex [dict get $latch_row track $net] 0]
+    thin m4 $upper 102.0 [expr {$xd - 18.5}]
+    thin m4 $lower $span1 [expr {$xd - 18.5}]
     via3 $x $upper
     via3 $x $lower
-    vwire m3 $x [expr {$lower - 0.26}] [expr {$upper + 0.26}]
+    rect m3 [expr {$x - 0.15}] $lower [expr {$x + 0.15}] $upper
 }
 set chain_row $row
 
@@ -677,6 +722,10 @@ foreach net {sa sb vm} x [list 88.3 92.8 [lindex $rsa_vm 0]] {
     lassign [dict get $chain_row track $net] y x1 x2
     hwire m4 $y [expr {$x - 0.26}] $x1
 }
+
+# eb runs on past its drain, so that both sides of the clock input carry
+# the same wiring
+hwire m4 89.1 [expr {66.26 - $eb_stub}] 66.26
 hwire m4 99.0 85.4 88.56
 via3 88.3 99.0
 vwire m3 88.3 80.94 99.26
@@ -688,17 +737,17 @@ via3 92.8 82.1
 
 # fall bias: rvt from vdd, rvb to vss, both to vfall at their upper ends
 lassign [mim 20 95.0 15.0] vf_top vf_bottom
-lassign [resistor 3 25 112.0 40.0] rvt_vdd rvt_vfall
-lassign [resistor 5 25 120.0 40.0] rvb_vss rvb_vfall
+lassign [resistor 3 25 112.0 37.6] rvt_vdd rvt_vfall
+lassign [resistor 5 25 120.0 37.6] rvb_vss rvb_vfall
 foreach point [list $rvt_vfall $rvb_vfall] {
     lassign $point x y
-    rect m1 [expr {$x - 0.295}] $y [expr {$x + 0.295}] 56.0
+    rect m1 [expr {$x - 0.295}] $y [expr {$x + 0.295}] 53.6
 }
-rect m1 [lindex $rvt_vfall 0] 55.5 [lindex $rvb_vfall 0] 56.0
-tower 117.7 55.75
-rect m4 99.7 [lindex $vf_top 3] 100.3 56.01
-hwire m4 55.75 99.7 [expr {$xd - 4.74}]
-via3 [expr {$xd - 5.0}] 55.75
+rect m1 [lindex $rvt_vfall 0] 53.1 [lindex $rvb_vfall 0] 53.6
+tower 117.7 53.35
+rect m4 99.7 [lindex $vf_top 3] 100.3 53.61
+hwire m4 53.35 99.7 [expr {$xd + [dict get $buses vfall] + 0.26}]
+via3 [expr {$xd + [dict get $buses vfall]}] 53.35
 lassign $rvt_vdd x y
 tower $x $y
 hwire m4 $y [expr {$x - 0.26}] [expr {$strap_vdd + 0.26}]
@@ -707,8 +756,8 @@ lassign $rvb_vss x y
 stack $x $y
 
 # power: vss below, vdd above, both on met4 across the circuit
-rect m4 0.0 -2.0 [expr {$xd - 6.0}] -0.5
-rect m4 0.0 104.5 [expr {$xd - 6.0}] 106.0
+rect m4 0.0 -2.0 [expr {$xd - 15.5}] -0.5
+rect m4 0.0 104.5 [expr {$xd - 15.5}] 106.0
 pin vdd m4 0.0 104.5 4.0 106.0 1
 pin vss m4 0.0 -2.0 4.0 -0.5 2
 foreach x [list $strap_vss $strap_vdd] y {-1.25 105.25} {

@@ -14,6 +14,14 @@ rclk clk_src clk_lo2 50
 
 xdut vdd vss clk_lo2 ph1 ph2 ph3 ph4 quad_gen
 
+* body capacitance of the four phase runs: the extraction keeps no wiring capacitance
+* under a metal resistor's marker, so 1.5 mm of 3 um metal 3 at 0.11 ff/um stands in
+* at each far end
+cbody1 ph1 vss 165f
+cbody2 ph2 vss 165f
+cbody3 ph3 vss 165f
+cbody4 ph4 vss 165f
+
 * the filter as load, both sides held at its common mode
 vcm cm 0 0.38
 xfilter vdd_npath vss cm cm ph1 ph2 ph3 ph4 npath

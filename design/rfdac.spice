@@ -15,4 +15,12 @@ xdetector vdd vss outp outn pdet test detector
 * matches, and these stand in until the whole circuit simulates the extracted core
 cwire_npath_outp outp vss 0.61p
 cwire_npath_outn outn vss 0.67p
+
+* body capacitance of quad_gen's four phase runs: its schematic has none, so that it
+* matches its layout, and the extraction keeps no wiring capacitance under a metal
+* resistor's marker, so 1.5 mm of 3 um metal 3 at 0.11 ff/um stands in at each far end
+cwire_quad_ph1 ph1 vss 165f
+cwire_quad_ph2 ph2 vss 165f
+cwire_quad_ph3 ph3 vss 165f
+cwire_quad_ph4 ph4 vss 165f
 .ends rfdac_analog

@@ -283,7 +283,7 @@ proc phase_driver {sx sy} {
     vwire m3 $xo [expr {$yn + 1.5}] [expr {$yp - 1.5}]
     stack $xo [expr {$sy + 10.6}]
     rect m1 [expr {$xo - 0.2}] [expr {$sy + 9.16}] [expr {$xo + 0.2}] [expr {$sy + 12.0}]
-    gencell_resistor $sx $sy
+    pull_up_resistor $sx $sy
 
     # light stage: pull-up, pull-down and the starving device below it
     set yq [expr {$sy + 15.6}]
@@ -313,7 +313,7 @@ proc phase_driver {sx sy} {
 
     # gate frames: pull-down from the nand output, starving device from
     # vfall, pull-up from the poly resistor
-    set top [gate_line $n $yn 6 1 [expr {$xo - 0.2}] $d2]
+    gate_line $n $yn 6 1 [expr {$xo - 0.2}] $d2
     gate_line $n $yn 6 -1 [expr {$d1 - 0.65}] $d2
     rect m1 [expr {$d1 - 0.65}] [expr {$sy + 2.44}] [expr {$d1 - 0.35}] [expr {$sy + 9.56}]
     gate_line $n $yn 6 1 [expr {$s1 - 0.6}] $s2
@@ -341,7 +341,7 @@ proc phase_driver {sx sy} {
 }
 
 # pull-up gate resistor, n0 at its lower end and gp at its upper end
-proc gencell_resistor {sx sy} {
+proc pull_up_resistor {sx sy} {
     set xr [expr {$sx + 7.4}]
     set yr [expr {$sy + 15.6}]
     place [gencell sky130_fd_pr__res_generic_po w 1 l 4 guard 0] $xr $yr
@@ -441,15 +441,15 @@ set strap_vss [expr {$xd - 17.0}]
 set strap_vdd [expr {$xd - 16.0}]
 rect m3 [expr {$strap_vss - 0.3}] 0.5 [expr {$strap_vss + 0.3}] [expr {4 * $slot}]
 rect m3 [expr {$strap_vdd - 0.3}] 0.5 [expr {$strap_vdd + 0.3}] [expr {4 * $slot}]
-foreach phase {1 2 3 4} {
-    set sy [expr {(4 - $phase) * $slot}]
+foreach k {0 1 2 3} {
+    set sy [expr {$k * $slot}]
     rect via2 [expr {$strap_vss - 0.14}] [expr {$sy + 0.6}] [expr {$strap_vss + 0.14}] [expr {$sy + 1.4}]
     rect via2 [expr {$strap_vdd - 0.14}] [expr {$sy + 24.6}] [expr {$strap_vdd + 0.14}] [expr {$sy + 25.4}]
 }
 
-# latch row: master and slave, then the polarity buffers, each of two
-# columns; the divider's outputs run as equally long tracks 1.8 um apart,
-# the buffered ones below the row
+# latch row: master and slave, then the polarity buffers; the divider's
+# outputs run as equally long tracks 1.8 um apart, the buffered ones below
+# the row
 set rail_end [expr {$xd - 15.5}]
 logic_row 76.0 $rail_end 62.0 3.0 6.0 130.0
 set x 77.0

@@ -80,9 +80,9 @@ Figures in bold miss their budget, and each stands in `signoff/pending` with its
 
 ### CI cost
 
-The same clean-clone `.ci/run` took 156.8 CPU-minutes (user plus system) and 33 minutes on 8 cores. On this machine the first landed tt system run took 36.0 CPU-minutes (`signoff sim signoff/rfdac.toml system --corner tt` on the landed commit, with other runs beside it), against 11.0 where it landed, so these scale to about 47.9 CPU-minutes for `.ci/run` on that machine. The slowest bench corner is `system` at ff_cold, 14.4 minutes in that run (about 4.4 on that machine), then `system` at tt (12.4) and `rejection` at ff_cold (7.7). The core's DRC takes 13 minutes of one core.
+The same clean-clone `.ci/run` took 156.8 CPU-minutes (user plus system) and 33 minutes on 8 cores. On this machine the first landed tt system run took 36.0 CPU-minutes (`signoff sim signoff/rfdac.toml system --corner tt` on the landed commit, with other runs beside it), against 11.0 where it landed, so these scale to about 47.9 CPU-minutes for `.ci/run` on that machine. The slowest bench corner is `system` at ff_cold, 14.4 minutes in that run (about 4.4 on that machine), then `system` at tt (12.4) and `rejection` at ff_cold (7.7). The core's DRC took 1002 s of one core for npath and quad_gen together, run beside other simulations.
 
-npath is drawn in `layout/core.tcl` (plot in `doc/layout.png`): 0.663 mm2 (`npath.area_um2` of `signoff/core.toml`), 54 pF of extracted wiring, and 0.021 to 0.054 ohm of strap metal in its worst path over tt, ss_hot and ff_cold on the extracted netlist. quad_gen is not drawn yet.
+npath is drawn in `layout/core.tcl` (plot in `doc/layout.png`): 0.663 mm2 (`npath.area_um2` of `signoff/core.toml`), 54 pF of extracted wiring, and 0.021 to 0.054 ohm of strap metal in its worst path over tt, ss_hot and ff_cold on the extracted netlist. quad_gen is drawn by the same script: 0.060 mm2 (`quad_gen.area_um2`), 1.85 pF of extracted wiring, and 14.8 to 36.3 ohm in each of its four phase runs over ff_cold, tt and ss_hot. Its extracted netlist is not simulated in `signoff/rfdac.toml` yet, and its figures there stand in `signoff/pending`.
 
 ## Use
 
@@ -121,7 +121,7 @@ clk_lo2 must be phase-locked to clk_fs so that every clk_fs rising edge at the p
 | `design/` | one hand-written SPICE subcircuit a block, and the top `rfdac.spice` |
 | `rtl/` | the sequencer in SystemVerilog and its Yosys script |
 | `benches/` | ngspice decks, the scripts that run the whole-circuit benches and measure their waveforms, and the sequencer's co-simulation wrapper |
-| `layout/` | the Magic script that draws the core from the kit's device generators, and the script of its plot |
+| `layout/` | the Magic scripts that draw the core from the kit's device generators, one for each block, and the script of its plot |
 | `python/rfdac/` | NTF design, the 1.5-bit modulator, bench inputs, spectrum measurements, the gate-netlist writer, the command-bench runner |
 | `tests/` | Python tests; `tests/cases/` holds the generated bench inputs, `tests/faults/` the planted faults |
 | `signoff/` | the sign-off configurations (`rfdac.toml` with the locked limits, `crossed.toml` for the crossed corners, `core.toml` for the drawn core), and the pending list |

@@ -100,10 +100,13 @@ Phase runs without capacitance in the extraction
    The schematic's runs lost their ideal capacitors so that lvs matches, and Magic extracts no wiring capacitance under a metal resistor's marker, so each drawn 1.5 mm run carries only its bends and ends (27 fF) in the extracted netlist. Without the 165 fF of each run the hand-overs moved from -7.9 to -10.3 ps at tt and the retime bench's edge offset from -20 to +13 ps (schematic). The run body now stands in at each far end at 165 fF, in the top netlist for the whole-circuit benches and in the ``quad_gen`` bench, which puts the edge offset at -37 to -10 ps over the four corners (``retime`` bench).
 
 Divider wiring of unequal load on the drawn quad_gen
-   The first drawing ran the four buffered divider outputs on met3 buses 1 um apart over the full 100 um of the drivers, gave the master's outputs shorter tracks than the slave's, and drew the b chain of the clock input with longer hops than the a chain. Adjacent complementary buses coupled 10 fF each, and on the extracted netlist ph1 and ph3 were 535 ps wide against 574 ps for ph2 and ph4 at tt. The buses are now 3 um apart and of equal length, phases 3 and 4 change drivers so that no bus spans more than two of them, every divider track in the latch row runs the same length 1.8 um from the next, and the a chain is the mirror of the b chain. The widths now lie within 555 to 563 ps at tt (extracted, with the run body stood in).
+   The first drawing ran the four buffered divider outputs on met3 buses 1 um apart over the full 100 um of the drivers, gave the master's outputs shorter tracks than the slave's, and drew the b chain of the clock input with longer hops than the a chain. Adjacent complementary buses coupled 10 fF each, and on the extracted netlist ph1 and ph3 were 535 ps wide against 574 ps for ph2 and ph4 at tt. The buses are now 3 um apart and of equal length, phases 3 and 4 change drivers so that no bus spans more than two of them, every divider track in the latch row runs the same length 1.8 um from the next, and the a chain is the mirror of the b chain. That removed the alternation, and the widths lay within 555 to 563 ps at tt (extracted, with the run body stood in).
 
-Late phase rises and a slow clock input on the drawn quad_gen
-   On the extracted netlist each divider output carries 18 to 24 fF of wiring and the clock input's resistor-loaded and AC-coupled nodes 8 to 17 fF, none of which the schematic has. The slow edges at the nand inputs delay the series pull-down more than the pull-up, so every phase rises late: hand-overs of +10 to +20 ps at tt and +28 to +40 ps at ss_hot. At ss_hot the clock input's duty cycle drifts as well (ph1 and ph3 514 to 517 ps, ph2 and ph4 561 to 570 ps), and at ss_cold its sense inverters no longer reach full swing, so the divider fails. The delay from the pin to the phase boundaries grows by about 370 ps at tt, which the DAC's clock replica, still a schematic, does not follow. Polarity buffers of 6/12 um were tried on the extracted netlist before the run body stood in: they bring tt to -1 to +7 ps and ff_cold to -3 to +4 ps but leave ss_hot at +18 to +28 ps, and they would widen the overlap of the schematic that ``signoff/rfdac.toml`` still simulates to -21 ps at tt, so they are not applied. The drawn quad_gen's figures stand in ``signoff/pending``.
+Late phase rises on the drawn quad_gen
+   With the loads equal, every phase still rose late on the extracted netlist, by +10 to +20 ps of hand-over at tt. Each divider output carried 18 to 24 fF of wiring, and complementary signals ran side by side (ck and ckb coupled 12 fF, each divider output 2 to 4 fF with its complement), so that their edges at the nand inputs were slow, and the series pull-down answers a slow rising input later than the pull-up answers a falling one. The complementary tracks are now apart (ck and ckb at the two ends of the latch row and 3.6 um apart in the chain row, the vss strap between their verticals, sa and sb with vm between them), which cuts the ck to ckb coupling to 4.4 fF and puts the hand-overs at +4.7 to +8.3 ps at tt and -4.6 to -1.3 ps at ff_cold (extracted). Polarity buffers of 6/12 um, tried before this, gave much the same at tt but would widen the overlap of the schematic that ``signoff/rfdac.toml`` still simulates, so they were not applied.
+
+Slow clock input on the drawn quad_gen at the slow corners
+   The clock input's resistor-loaded and AC-coupled nodes carry 8 to 16 fF of wiring each on the extracted netlist, which the schematic lacks. At ss_hot the input's duty cycle drifts and the phases rise late (widths 531.6 to 571.8 ps, hand-overs +19.0 to +25.1 ps); at ss_cold its sense inverters no longer reach full swing on time and the widths run from 504 to 705 ps. The delay from the pin to the phase boundaries grows by about 330 ps at tt, which the DAC's clock replica, still a schematic, does not follow. Both stand in ``signoff/pending``; halving that wiring in a trial on the netlist did not bring ss_hot within its rows, so the clock input needs more bandwidth or a drawing with far shorter sense nodes.
 
 Drawn junctions on the schematic at the fast corners
-   The schematic now carries the drawn shared diffusions of the light stage (xp1, xn1 and the starving device), whose smaller junctions make the phases rise earlier. With the run body stood in at the far ends, the hand-overs read -11.7 ps at ff_cold and -11.5 ps at ff_hot_low against the 10 ps limit (schematic, ``quad_gen`` bench), where they read -9.7 and -7.8 ps with the former junctions and distributed run capacitors. They stand in ``signoff/pending``; on the extracted netlist ff_cold reads +0.7 to +8.1 ps.
+   The schematic now carries the drawn shared diffusions of the light stage (xp1, xn1 and the starving device), whose smaller junctions make the phases rise earlier. With the run body stood in at the far ends, the hand-overs read -11.7 ps at ff_cold and -11.5 ps at ff_hot_low against the 10 ps limit (schematic, ``quad_gen`` bench), where they read -9.7 and -7.8 ps with the former junctions and distributed run capacitors. They stand in ``signoff/pending``; on the extracted netlist ff_cold reads -4.6 to -1.3 ps.

@@ -334,10 +334,10 @@ proc phase_driver {sx sy} {
     rect via2 [expr {$sx + 9.3}] [expr {$sy + 12.7}] [expr {$sx + 10.7}] [expr {$sy + 15.3}]
 
     # rails, n well over the p devices
-    rail vss [expr {$sx - 18.0}] [expr {$sx + 23.0}] [expr {$sy + 0.5}] [expr {$sy + 1.5}]
-    rail vdd [expr {$sx - 18.0}] [expr {$sx + 23.0}] [expr {$sy + 24.5}] [expr {$sy + 25.5}]
+    rail vss [expr {$sx - 19.0}] [expr {$sx + 23.0}] [expr {$sy + 0.5}] [expr {$sy + 1.5}]
+    rail vdd [expr {$sx - 19.0}] [expr {$sx + 23.0}] [expr {$sy + 24.5}] [expr {$sy + 25.5}]
     rect nwell [expr {$sx + 0.3}] [expr {$sy + 11.8}] [expr {$sx + 13.9}] [expr {$sy + 26.0}]
-    rect nwell [expr {$sx - 18.2}] [expr {$sy + 24.0}] [expr {$sx + 23.2}] [expr {$sy + 26.0}]
+    rect nwell [expr {$sx - 19.2}] [expr {$sy + 24.0}] [expr {$sx + 23.2}] [expr {$sy + 26.0}]
 }
 
 # pull-up gate resistor, n0 at its lower end and gp at its upper end
@@ -437,8 +437,8 @@ foreach phase {1 2 3 4} {
 }
 
 # power straps of the drivers, each rail taken up on met3
-set strap_vss [expr {$xd - 17.0}]
-set strap_vdd [expr {$xd - 16.0}]
+set strap_vss [expr {$xd - 18.5}]
+set strap_vdd [expr {$xd - 16.5}]
 rect m3 [expr {$strap_vss - 0.3}] 0.5 [expr {$strap_vss + 0.3}] [expr {4 * $slot}]
 rect m3 [expr {$strap_vdd - 0.3}] 0.5 [expr {$strap_vdd + 0.3}] [expr {4 * $slot}]
 foreach k {0 1 2 3} {
@@ -460,16 +460,16 @@ foreach {d db clk clkb q qb l} {ib i ckb ck q qb m q qb ck ckb i ib s} {
     inverter_column [expr {$x + 12.4}] 0.42 0.42 xb$l x$l 0.3
     inverter_column [expr {$x + 15.4}] 2 4 xb$l $q
     inverter_column [expr {$x + 18.4}] 2 4 x$l $qb
+    thin m4 64.8 [expr {$x + 3.5}] [expr {$x + 18.4}]
     thin m4 73.8 [expr {$x + 3.5}] [expr {$x + 18.4}]
-    thin m4 75.6 [expr {$x + 3.5}] [expr {$x + 18.4}]
     set x [expr {$x + 20.4}]
 }
 foreach {source buffered} {ib ibuf i ibbuf qb qbuf q qbbuf} {
     inverter_column [expr {$x + 1.2}] 3 6 $source $buffered
     set x [expr {$x + 3.0}]
 }
-tracks {ck 63.0 ckb 64.8 i 66.6 ib 68.4 q 70.2 qb 72.0 xm 73.8 xs 73.8 xbm 75.6 xbs 75.6
-    ibuf 55.4 ibbuf 57.2 qbuf 59.0 qbbuf 60.8}
+tracks {ck 63.0 xm 64.8 xs 64.8 i 66.6 q 68.4 ib 70.2 qb 72.0 xbm 73.8 xbs 73.8 ckb 75.6
+    ibuf 55.4 qbuf 57.2 ibbuf 59.0 qbbuf 60.8}
 set span1 77.5
 set span2 [expr {$x + 0.5}]
 foreach net {i ib q qb} {
@@ -513,21 +513,22 @@ foreach {wn wp in net side} {0.6 1.2 ck ckb -1 4 12 ga ckb -1 2.5 5 fa ga -1 1.5
     inverter_column $x $wn $wp $in $net 0.15 $side
     set x [expr {$x + 3.0}]
 }
-tracks {sa 81.2 sb 82.1 vm 83.0 fa 91.0 fb 91.0 ga 91.9 gb 91.9 ck 95.0 ckb 95.9}
+tracks {sa 81.2 vm 82.1 sb 83.0 fa 91.0 fb 91.0 ga 91.9 gb 91.9 ck 95.0 ckb 98.6}
 foreach {v x} [list vss $strap_vss vdd $strap_vdd] {
     lassign [dict get $row $v] y1 y2
     rect via2 [expr {$x - 0.14}] [expr {$y1 + 0.1}] [expr {$x + 0.14}] [expr {$y2 - 0.1}]
 }
 
-# clock pair down to the latches, right of both rows, over equal lengths
-foreach net {ck ckb} x [list [expr {$xd - 19.5}] [expr {$xd - 18.5}]] {
+# clock pair down to the latches, right of both rows, with the vss strap
+# between them
+foreach net {ck ckb} x [list [expr {$xd - 19.5}] [expr {$xd - 17.5}]] {
     set upper [lindex [dict get $row track $net] 0]
     set lower [lindex [dict get $latch_row track $net] 0]
-    thin m4 $upper 102.0 [expr {$xd - 18.5}]
-    thin m4 $lower $span1 [expr {$xd - 18.5}]
+    thin m4 $upper 102.0 [expr {$xd - 17.5}]
+    thin m4 $lower $span1 [expr {$xd - 17.5}]
     via3 $x $upper
     via3 $x $lower
-    rect m3 [expr {$x - 0.15}] $lower [expr {$x + 0.15}] $upper
+    rect m3 [expr {$x - 0.15}] [expr {$upper - 32.0}] [expr {$x + 0.15}] $upper
 }
 set chain_row $row
 
@@ -603,7 +604,7 @@ foreach xc {50.0 70.0} {
     stack $xc 87.0
 }
 foreach {net y x1 x2} {inp 84.6 53.02 53.02 inn 85.5 57.02 57.02 da 86.4 54.0 61.02
-    db 87.3 58.0 65.02 ea 88.2 62.0 62.0 eb 89.1 66.0 66.0} {
+    db 87.3 58.0 65.02 ea 88.2 62.0 62.0 eb 90.0 66.0 66.0} {
     foreach x [list $x1 $x2] {
         vwire m3 $x 83.44 [expr {$y + 0.26}]
         via3 $x $y
@@ -707,7 +708,7 @@ via3 75.5 88.2
 via3 75.5 99.0
 hwire m4 88.2 61.74 75.76
 hwire m4 99.0 75.24 [expr {[lindex $sa_top 0] + 0.5}]
-hwire m4 89.1 65.74 [expr {[lindex $sb_top 0] + 0.5}]
+hwire m4 90.0 65.74 [expr {[lindex $sb_top 0] + 0.5}]
 lassign [resistor 2 20 90.5 92.0] rsa_sa rsa_vm
 lassign [resistor 2 20 94.5 92.0] rsb_sb rsb_vm
 tower [lindex $rsa_sa 0] 81.2
@@ -725,15 +726,16 @@ foreach net {sa sb vm} x [list 88.3 92.8 [lindex $rsa_vm 0]] {
 
 # eb runs on past its drain, so that both sides of the clock input carry
 # the same wiring
-hwire m4 89.1 [expr {66.26 - $eb_stub}] 66.26
+hwire m4 90.0 [expr {66.26 - $eb_stub}] 66.26
 hwire m4 99.0 85.4 88.56
 via3 88.3 99.0
 vwire m3 88.3 80.94 99.26
 via3 88.3 81.2
+set y [lindex [dict get $chain_row track sb] 0]
 hwire m4 87.0 85.4 93.06
 via3 92.8 87.0
-vwire m3 92.8 81.84 87.26
-via3 92.8 82.1
+vwire m3 92.8 [expr {$y - 0.26}] 87.26
+via3 92.8 $y
 
 # fall bias: rvt from vdd, rvb to vss, both to vfall at their upper ends
 lassign [mim 20 95.0 15.0] vf_top vf_bottom

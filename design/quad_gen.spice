@@ -97,7 +97,8 @@ xns ns vb vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=20 ad=19.8 as=21.54 pd
 .ends
 
 * run to the driver stages beside the switches, 1.5 mm of 3 um metal 3 in four segments,
-* about 23 ohm; its wire capacitance comes from the extracted layout
+* about 23 ohm; its 165 ff stand in at the far end in the top netlist and the quad_gen
+* bench, because the extraction keeps no capacitance under a metal resistor's marker
 .subckt quad_gen_run near far vss
 rseg1 near m1 sky130_fd_pr__res_generic_m3 w=3 l=375
 rseg2 m1 m2 sky130_fd_pr__res_generic_m3 w=3 l=375

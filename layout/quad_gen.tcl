@@ -433,7 +433,7 @@ foreach phase {1 2 3 4} {
         via3 [expr {$xd + $x}] [expr {$sy + $y}]
         dict lappend taps $net [expr {$sy + $y}]
     }
-    pin ph$phase m3 [expr {$xd + 24.5}] [expr {$sy + 5.5}] [expr {$xd + 27.0}] [expr {$sy + 8.5}]
+    pin ph$phase m3 [expr {$xd + 24.5}] [expr {$sy + 5.5}] [expr {$xd + 27.0}] [expr {$sy + 8.5}] [expr {3 + $phase}]
 }
 
 # power straps of the drivers, each rail taken up on met3

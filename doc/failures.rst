@@ -119,3 +119,8 @@ Switch fingers too tall for the substrate taps
 
 Taller driver fingers moving the hand-overs
    Re-shaping the last npath stages to 56 and 20 fingers, for 12.9 and 12 um p fingers, moved the hand-overs at ff_cold from -9.7 and -9.2 ps to -14.1 and -13.5 ps against 10 ps (``quad_gen`` bench), with the same widths. The stages keep their 96 and 32 fingers, which read -9.7 and -9.2 ps with the re-shaped switches.
+
+Driver stripes loading the switch gates
+   Once npath was simulated from its extraction, each switch-gate line (g1 to g4) carried 0.45 pF of wiring and each x2 output 0.20 pF, against about 2.8 pF of switch gate. The ``quad_gen`` bench read 31.84 mW at tt and a 58.6 ps edge at ss_hot, against 26.98 mW and 46.9 ps on the schematic. Most of the wiring was in the drivers' own fingers, where every source and drain stripe ran on met1 and met2 over the full finger height, 0.19 um from the stripes of the other net beside it. Each driver stripe now keeps its via1 and met2 under its own met3 bar only, so the drain and source stripes face each other on met1 alone. The lines now read 0.34 and 0.16 pF, and the bench 30.72 mW at tt and 55.76 ps at ss_hot.
+
+   Cutting the met1 to the same half would bring g1 to 0.26 pF in the extraction, but the finger current would then run along the li (about 75 ohm/um). A hand estimate puts that at about 1 ohm in series with a last stage of about 8.5 ohm, which the capacitance-only extraction does not show, so the met1 stays full height. By a hand estimate about 0.13 pF of each line is the li stripes and the switches' gate poly beside their contacts, which no wiring change reaches. With the wiring capacitance of g1 to g4 left out of the netlist, the edge at ss_hot reads 49.2 ps, so the 50 ps row needs more drive in the last stage as well. Its pull-down needs the most, since the falling edge is the slower one at ss_hot (55.7 ps against 51.9 ps rising). The slow edges also open the hand-overs at ss_cold, where ph2 to ph3 and ph4 to ph1 read 10.10 and 10.03 ps against 10 ps (11.03 and 10.98 ps before the change, 3.6 ps on the schematic).

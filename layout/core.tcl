@@ -52,8 +52,12 @@ proc finger {total nf} {
 
 # one multi-finger device centred at (xc, yc), with its source and drain
 # stripes taken up to two met3 bars: the stripes of parity `upper` join
-# the bar over the upper half, the others the bar over the lower half
-proc device {type nf wf xc yc upper} {
+# the bar over the upper half, the others the bar over the lower half. A
+# split device keeps each stripe's via1 and met2 under its own bar only,
+# which cuts the drain's coupling to the sources beside it. The generator's
+# met1 stays full height, because the li under it is too resistive to carry
+# the finger current along the stripe.
+proc device {type nf wf xc yc upper {split 0}} {
     global pitch
     set cell [gencell $type w $wf l 0.15 nf $nf guard 0]
     place $cell $xc $yc
@@ -62,9 +66,14 @@ proc device {type nf wf xc yc upper} {
     set bottom [expr {$yc - $wf / 2.0}]
     for {set k 0} {$k <= $nf} {incr k} {
         set x [expr {$x0 + $k * $pitch}]
-        rect m1 [expr {$x - 0.145}] $bottom [expr {$x + 0.145}] $top
-        rect via1 [expr {$x - 0.13}] [expr {$bottom + 0.1}] [expr {$x + 0.13}] [expr {$top - 0.1}]
-        rect m2 [expr {$x - 0.145}] $bottom [expr {$x + 0.145}] $top
+        set y1 $bottom
+        set y2 $top
+        if {$split} {
+            if {$k % 2 == $upper} {set y1 [expr {$yc + 0.2}]} else {set y2 [expr {$yc - 0.2}]}
+        }
+        rect m1 [expr {$x - 0.145}] $y1 [expr {$x + 0.145}] $y2
+        rect via1 [expr {$x - 0.13}] [expr {$y1 + 0.1}] [expr {$x + 0.13}] [expr {$y2 - 0.1}]
+        rect m2 [expr {$x - 0.145}] $y1 [expr {$x + 0.145}] $y2
         if {$k % 2 == $upper} {
             rect via2 [expr {$x - 0.14}] [expr {$yc + 0.25}] [expr {$x + 0.14}] [expr {$top - 0.05}]
         } else {

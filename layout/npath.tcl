@@ -43,10 +43,10 @@ proc ldrop {x1 y1 x2 y2} {
 
 # the stripes of parity `upper` join the bar over the half away from the
 # trunks; returns the stripes' span in row coordinates
-proc ldevice {type nf wf xc yc upper} {
+proc ldevice {type nf wf xc yc upper {split 0}} {
     global row_dir pitch
     if {$row_dir < 0} {set upper [expr {1 - $upper}]}
-    device $type $nf $wf [lx $xc] [ly $yc] $upper
+    device $type $nf $wf [lx $xc] [ly $yc] $upper $split
     return [list [expr {$xc - $nf * $pitch / 2.0}] [expr {$xc + $nf * $pitch / 2.0}]]
 }
 
@@ -62,8 +62,8 @@ proc inverter {xs wn wp nf} {
     set yp [expr {$p_bottom + $wpf / 2.0}]
     set ntop [expr {$bottom + $wnf}]
     set ptop [expr {$p_bottom + $wpf}]
-    lassign [ldevice sky130_fd_pr__nfet_01v8 $nf $wnf $xc $yn 1] x0 xn
-    ldevice sky130_fd_pr__pfet_01v8 $nf $wpf $xc $yp 0
+    lassign [ldevice sky130_fd_pr__nfet_01v8 $nf $wnf $xc $yn 1 1] x0 xn
+    ldevice sky130_fd_pr__pfet_01v8 $nf $wpf $xc $yp 0 1
 
     # gate frame
     lrect m1 $xs [expr {$bottom - 1.1}] $xn [expr {$bottom - 0.16}]

@@ -2,7 +2,7 @@ rejection: bench data with images at fc and fc -/+ 50 MHz
 
 .param ts={1/578.56e6}
 .param tlo2={ts/1.5}
-.param skew=-8p
+.param skew=18p
 
 vdd vdd 0 {vdd}
 

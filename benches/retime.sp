@@ -2,9 +2,9 @@ retime: dac retiming margins and the dac edges against the phase boundaries, ful
 
 .param ts={1/578.56e6}
 .param tlo2={ts/1.5}
-* clk_lo2 edges lead clk_fs by this skew at the pins. It is negative (clk_lo2 lags), because
-* the dac clock path carries a copy of the phase run.
-.param skew=-8p
+* clk_lo2 edges lead clk_fs by this skew at the pins. The phase path is slower than the dac
+* clock path's copy of it by the two stages in npath and their drawn wiring.
+.param skew=18p
 .include design/rfdac.spice
 
 vdd vdd 0 {vdd}

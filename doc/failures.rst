@@ -97,7 +97,7 @@ Output trunk under the other output's straps
    The first floorplan ran the outn straps under the outp trunk, which gave outp 1.02 pF of wiring against 0.61 pF on outn. The outn trunk now runs above the switch row, and the outputs carry 0.61 and 0.67 pF.
 
 Phase hand-overs under mismatch
-   With six fixed-seed mismatch samples on the ``quad_gen`` bench, the hand-overs reached -14.44 ps at tt and -13.63 ps at ff_cold against -10 ps, and the ph3 width 596.60 ps at tt against 596.1 ps. The spread arises inside quad_gen. In every sample at tt the switch-gate widths at the conduction level are the quad_gen output widths at half the supply plus 11.7 to 12.7 ps, so the npath stages add about 0.5 ps at most. Two effects were seen in a scratch deck with more probes. The clock pair's high time moved from 584.7 ps to between 581.8 and 600.8 ps of its 1152.3 ps period, which alternates the widths by up to 21 ps. Adjacent phases also fall and rise through separate buffers, NAND gates and light stages, which moved single hand-overs by up to 7 ps. The nominal hand-overs sit at -7.6 to -9.7 ps, near the overlap limit, so there is no room for this spread. The fix is not made yet. It needs the hand-overs centred near 0 ps, which also brings the widths to the middle of their window, and larger sense inverters, replica and edge-path devices in quad_gen. The misses stand in ``signoff/pending``.
+   With six fixed-seed mismatch samples on the ``quad_gen`` bench, the hand-overs reached -14.44 ps at tt and -13.63 ps at ff_cold against -10 ps, and the ph3 width 596.60 ps at tt against 596.1 ps. The spread arises inside quad_gen. In every sample at tt the switch-gate widths at the conduction level are the quad_gen output widths at half the supply plus 11.7 to 12.7 ps, so the npath stages add about 0.5 ps at most. Two effects were seen in a scratch deck with more probes. The clock pair's high time moved from 584.7 ps to between 581.8 and 600.8 ps of its 1152.3 ps period, which alternates the widths by up to 21 ps. Adjacent phases also fall and rise through separate buffers, NAND gates and light stages, which moved single hand-overs by up to 7 ps. The nominal hand-overs sit at -7.6 to -9.7 ps, near the overlap limit, so there is no room for this spread. Five resizes were then run on the schematic (``quad_gen`` bench, npath as its schematic). A longer poly resistor in the light stage's pull-up gate centred the four corners within -2.2 to +1.9 ps but put the crossings at -14.7 (fs_cold) to +9.6 ps (ff_cold_high), because that resistor's own corner then set the centring. A smaller starving device with a lower bias ran away cold at 1.62 V (fs_cold -18.2 ps). Wider polarity buffers and NAND pull-downs gave -2.9 to +7.1 ps over all ten corners, and 10% smaller npath stages on top held every sample but slowed the ss_hot edge to 48.9 ps. The last resize (NAND 7.8/7.4 um, light-stage pull-down 29 um, starving device 108 um, polarity buffers 4.2/6 um, npath stages 76/228 and 192/684 um, with the DAC's copies alike) held every sample at tt and ff_cold (hand-overs -6.5 to +3.8 ps), every corner and crossing, and took 26.51 mW at tt. A scratch split of the worst old sample gave 1.8 ps from the NAND gates, 1.5 from the latches, 1.1 from the light stages, 0.7 from the polarity buffers and 0.1 from the npath stages. That resize is not applied, because the drawn quad_gen was made from the present sizes and its drawing does not follow a resize yet, so the misses stand in ``signoff/pending``.
 
 Threshold probe with its own mismatch
    The ``quad_gen`` bench took the conduction level from one 7 um finger, which under mismatch drew a threshold of its own, so the level moved by about 7 mV (one sigma) from sample to sample and the widths and hand-overs by up to 0.53 ps. The probe now has m and mult of 128, so it draws the spread of a whole switch (0.6 mV), and the figures without mismatch are unchanged.

@@ -114,7 +114,7 @@ The top subcircuit `rfdac` in `design/rfdac.spice` connects the blocks.
 | outp, outn | output | RF output to the PA driver |
 | test | output | detector DC level |
 
-clk_lo2 must be phase-locked to clk_fs so that every clk_fs rising edge at the pins has a clk_lo2 edge, rising and falling in turn, 8 ps after it. This skew puts the DAC edges about 20 ps ahead of the phase boundaries at tt, where the carrier is highest. The benches apply it as the parameter `skew` (positive when clk_lo2 leads).
+clk_lo2 must be phase-locked to clk_fs so that every clk_fs rising edge at the pins has a clk_lo2 edge, rising and falling in turn, 18 ps ahead of it. This skew puts the DAC edges 10 to 45 ps ahead of the phase boundaries over the corners, with the filter drawn and extracted. The benches apply it as the parameter `skew` (positive when clk_lo2 leads).
 
 ## Layout of the repository
 

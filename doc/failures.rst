@@ -139,3 +139,9 @@ Driver stripes loading the switch gates
    Once npath was simulated from its extraction, each switch-gate line (g1 to g4) carried 0.45 pF of wiring and each x2 output 0.20 pF, against about 2.8 pF of switch gate. The ``quad_gen`` bench read 31.84 mW at tt and a 58.6 ps edge at ss_hot, against 26.98 mW and 46.9 ps on the schematic. Most of the wiring was in the drivers' own fingers, where every source and drain stripe ran on met1 and met2 over the full finger height, 0.19 um from the stripes of the other net beside it. Each driver stripe now keeps its via1 and met2 under its own met3 bar only, so the drain and source stripes face each other on met1 alone. The lines now read 0.34 and 0.16 pF, and the bench 30.72 mW at tt and 55.76 ps at ss_hot.
 
    Cutting the met1 to the same half would bring g1 to 0.26 pF in the extraction, but the finger current would then run along the li (about 75 ohm/um). A hand estimate puts that at about 1 ohm in series with a last stage of about 8.5 ohm, which the capacitance-only extraction does not show, so the met1 stays full height. By a hand estimate about 0.13 pF of each line is the li stripes and the switches' gate poly beside their contacts, which no wiring change reaches. With the wiring capacitance of g1 to g4 left out of the netlist, the edge at ss_hot reads 49.2 ps, so the 50 ps row needs more drive in the last stage as well. Its pull-down needs the most, since the falling edge is the slower one at ss_hot (55.7 ps against 51.9 ps rising). The slow edges also open the hand-overs at ss_cold, where ph2 to ph3 and ph4 to ph1 read 10.10 and 10.03 ps against 10 ps (11.03 and 10.98 ps before the change, 3.6 ps on the schematic).
+
+Supply and phase edges with the drawn filter
+   With npath simulated from its merged extraction, the whole circuit took 64.19 mW at tt against 60 mW (``system`` bench, before the driver stripes were cut), where the schematic had read 59.54 mW. The drawn wiring on each switch-gate line and on each first-stage output (0.45 and 0.20 pF before the driver stripes were cut, 0.34 and 0.16 pF after) adds about 4 mW of gate drive, and it slows the switch-gate edges, so the slowest one reads 55.76 ps at ss_hot against 50 ps. The two rows pull against each other: a stronger last stage would restore the edge but take more power. The rows stand in ``signoff/pending``.
+
+Edge offset with the drawn filter
+   The same wiring delays the phases at the switches, which the DAC's clock path does not copy. With clk_lo2 8 ps after clk_fs, the edge offset moved from -20 to -42 ps at tt and from -29 to -61 ps at ss_cold (``retime`` bench), against the -50 to 0 ps window. clk_lo2 now leads clk_fs by 18 ps at the pins, which moves every offset about 26 ps toward the boundaries.

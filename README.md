@@ -13,7 +13,7 @@ bist-rf-dac is a 433.92 MHz direct-digital-to-RF transmitter IP for a sensor-nod
 
 ## Results
 
-All figures below come from one `signoff run` of each configuration in a clean clone under `.ci/run` (commit 787231d, on the 8-core machine of this landing). They are on the schematic: every block at transistor level with junction areas and estimated wire loads, the sequencer as its gate netlist (at transistor level in the short benches, as logic in the whole-circuit ones, whose supply power adds the sequencer's from a short transistor-level run). npath's schematic carries no wire loads, so that it matches its layout, and the top netlist stands in its extracted output-trunk capacitance. npath is drawn and passes DRC, LVS and extraction in `signoff/core.toml`, but the whole-circuit benches do not simulate its extraction yet, so no figure here is from an extracted layout. Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_cold (1.98 V, -40 C), with resistors and capacitors high at the slow corners and low at the fast one.
+All figures below come from one `signoff run` of each configuration in a clean clone under `.ci/run` (commit 5b4ba3f, on the 8-core machine of this landing). npath is simulated from its extracted layout in every bench of `signoff/rfdac.toml` and `signoff/crossed.toml`: Magic's capacitance-only extraction, with parallel fingers and capacitor units merged into one instance each by `python/rfdac/merge.py`, and every strap and trunk segment a kit metal resistor. Magic extracts no capacitance under a metal resistor's marker, so the coupling of npath's stacked output trunks (0.27 pF, a hand estimate from their overlap) stands in at the top. quad_gen is drawn and passes DRC, LVS and extraction in `signoff/core.toml`, but its extracted netlist misses its phase rows at the slow corners, so the benches still simulate its schematic, with each phase run's 165 fF of body capacitance stood in at the top. The other blocks are schematics with junction areas and estimated wire loads, and the sequencer is its gate netlist (at transistor level in the short benches, as logic in the whole-circuit ones, whose supply power adds the sequencer's from a short transistor-level run). Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_cold (1.98 V, -40 C), with resistors and capacitors high at the slow corners and low at the fast one.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -84,7 +84,7 @@ Figures in bold miss their budget, and each stands in `signoff/pending` with its
 
 The same clean-clone `.ci/run` took 156.8 CPU-minutes (user plus system) and 33 minutes on 8 cores. On this machine the first landed tt system run took 36.0 CPU-minutes (`signoff sim signoff/rfdac.toml system --corner tt` on the landed commit, with other runs beside it), against 11.0 where it landed, so these scale to about 47.9 CPU-minutes for `.ci/run` on that machine. The slowest bench corner is `system` at ff_cold, 14.4 minutes in that run (about 4.4 on that machine), then `system` at tt (12.4) and `rejection` at ff_cold (7.7). The core's DRC took 1002 s of one core for npath and quad_gen together, run beside other simulations.
 
-npath is drawn by `layout/npath.tcl` and quad_gen by `layout/quad_gen.tcl`, both sourced by `layout/core.tcl` (plot in `doc/layout.png`). npath takes 0.637 mm2 (`npath.area_um2` of `signoff/core.toml`) and quad_gen 0.060 mm2 (`quad_gen.area_um2`).
+npath is drawn by `layout/npath.tcl` and quad_gen by `layout/quad_gen.tcl`, both sourced by `layout/core.tcl` (plot in `doc/layout.png`), and `signoff/core.toml` passes DRC (Magic and KLayout), LVS and extraction on both (same run). npath takes 0.637 mm2 with 51.9 pF of extracted wiring, and its worst filter path holds 0.042, 0.066 and 0.026 ohm of metal at tt, ss_hot and ff_cold (`path_metal`, extracted). quad_gen takes 0.060 mm2 with 1.85 pF of wiring, and each of its 1.5 mm phase runs measures 23.2, 36.3 and 14.8 ohm there (`phase_line`, extracted). The two are separate cells, and the floorplan that joins them to the rest of the IP is not drawn.
 
 ## Use
 
@@ -123,8 +123,8 @@ clk_lo2 must be phase-locked to clk_fs so that every clk_fs rising edge at the p
 | `design/` | one hand-written SPICE subcircuit a block, and the top `rfdac.spice` |
 | `rtl/` | the sequencer in SystemVerilog and its Yosys script |
 | `benches/` | ngspice decks, the scripts that run the whole-circuit benches and measure their waveforms, and the sequencer's co-simulation wrapper |
-| `layout/` | the Magic scripts that draw the core from the kit's device generators, one for each block, and the script of its plot |
-| `python/rfdac/` | NTF design, the 1.5-bit modulator, bench inputs, spectrum measurements, the gate-netlist writer, the command-bench runner |
+| `layout/` | the Magic scripts that draw the core from the kit's device generators (`core.tcl` with one file for each block), and the script of its plot |
+| `python/rfdac/` | NTF design, the 1.5-bit modulator, bench inputs, spectrum measurements, the gate-netlist writer, the command-bench runner, the merger of extracted netlists |
 | `tests/` | Python tests; `tests/cases/` holds the generated bench inputs, `tests/faults/` the planted faults |
 | `signoff/` | the sign-off configurations (`rfdac.toml` with the locked limits, `crossed.toml` for the crossed corners, `core.toml` for the drawn core), and the pending list |
 | `doc/` | the design review table, the design failures and the layout plot |

@@ -13,15 +13,15 @@ bist-rf-dac is a 433.92 MHz direct-digital-to-RF transmitter IP for a sensor-nod
 
 ## Results
 
-All figures below come from one `signoff run` of each configuration in a clean clone under `.ci/run` (commit 5b4ba3f, on the 8-core machine of this landing). npath is simulated from its extracted layout in every bench of `signoff/rfdac.toml` and `signoff/crossed.toml`: Magic's capacitance-only extraction, with parallel fingers and capacitor units merged into one instance each by `python/rfdac/merge.py`, and every strap and trunk segment a kit metal resistor. Magic extracts no capacitance under a metal resistor's marker, so the coupling of npath's stacked output trunks (0.27 pF, a hand estimate from their overlap) stands in at the top. quad_gen is drawn and passes DRC, LVS and extraction in `signoff/core.toml`, but its extracted netlist misses its phase rows at the slow corners, so the benches still simulate its schematic, with each phase run's 165 fF of body capacitance stood in at the top. The other blocks are schematics with junction areas and estimated wire loads, and the sequencer is its gate netlist (at transistor level in the short benches, as logic in the whole-circuit ones, whose supply power adds the sequencer's from a short transistor-level run). Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_cold (1.98 V, -40 C), with resistors and capacitors high at the slow corners and low at the fast one.
+All figures below come from one `signoff run` of each configuration in a clean clone under `.ci/run` (commit 5b4ba3f, on the 8-core machine of this landing; the run was stopped in its last check, the rfdac planted fault, after every row had been measured). npath is simulated from its extracted layout in every bench of `signoff/rfdac.toml` and `signoff/crossed.toml`: Magic's capacitance-only extraction, with parallel fingers and capacitor units merged into one instance each by `python/rfdac/merge.py`, and every strap and trunk segment a kit metal resistor. Magic extracts no capacitance under a metal resistor's marker, so the coupling of npath's stacked output trunks (0.27 pF, a hand estimate from their overlap) stands in at the top. quad_gen is drawn and passes DRC, LVS and extraction in `signoff/core.toml`, but its extracted netlist misses its phase rows at the slow corners, so the benches still simulate its schematic, with each phase run's 165 fF of body capacitance stood in at the top. The other blocks are schematics with junction areas and estimated wire loads, and the sequencer is its gate netlist (at transistor level in the short benches, as logic in the whole-circuit ones, whose supply power adds the sequencer's from a short transistor-level run). Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_cold (1.98 V, -40 C), with resistors and capacitors high at the slow corners and low at the fast one.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| carrier, full tone (dBm) | at least -15 at tt, -20 elsewhere | -14.18 | -16.30 | -16.12 | -12.59 |
-| rejection at fc - 50 MHz (dB) | at least 15 | 18.98 | 20.06 | 18.15 | 17.96 |
-| rejection at fc + 50 MHz (dB) | at least 15 | 18.81 | 20.21 | 18.17 | 17.82 |
-| supply power, full tone (mW) | at most 60 at tt | 59.54 |  |  |  |
-| detector error, half density (dB) | within 1.5 | 0.21 | 0.30 | 0.39 | 0.42 |
+| carrier, full tone (dBm) | at least -15 at tt, -20 elsewhere | -14.44 | -16.39 | -16.26 | -12.82 |
+| rejection at fc - 50 MHz (dB) | at least 15 | 19.45 | 19.83 | 18.19 | 18.30 |
+| rejection at fc + 50 MHz (dB) | at least 15 | 18.86 | 20.39 | 17.89 | 17.94 |
+| supply power, full tone (mW) | at most 60 at tt | **63.24** |  |  |  |
+| detector error, half density (dB) | within 1.5 | 0.17 | 0.24 | 0.29 | 0.23 |
 | start-up time (ns) | at most 2000 | 1014 | 1284 | 1124 | 917 |
 | reference current at 5 us (uA) | at least 1 | 20.3 | 15.2 | 15.1 | 26.9 |
 
@@ -29,26 +29,26 @@ The rows on the model (noise floor, SNDR and agreement) and on the logic (bench,
 
 | design figure | budget | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| DAC edge from the nearest phase boundary (ps) | -50 to 0 | -19.8 | -29.2 | -21.4 | -17.7 |
-| the same, retime bench (ps) | -50 to 0 | -20.0 | -29.0 | -21.9 | -18.4 |
+| DAC edge from the nearest phase boundary (ps) | -50 to 0 | -9.0 | -40.3 | -14.4 | -7.6 |
+| the same, retime bench (ps) | -50 to 0 | -9.5 | -39.2 | -11.3 | -10.6 |
 | output common mode (V) | at most 0.5 | 0.379 | 0.312 | 0.337 | 0.422 |
-| hand-over 12 at the conduction level (ps) | within 10 | -7.9 | +1.6 | -2.6 | -9.7 |
-| hand-over 23 at the conduction level (ps) | within 10 | -7.6 | +3.6 | -1.6 | -9.2 |
-| hand-over 34 at the conduction level (ps) | within 10 | -7.9 | +1.6 | -2.6 | -9.7 |
-| hand-over 41 at the conduction level (ps) | within 10 | -7.6 | +3.6 | -1.6 | -9.2 |
-| phase 1 width at the conduction level (ps) | 556.1 to 596.1 | 587.5 | 575.7 | 578.2 | 587.9 |
-| phase 2 width at the conduction level (ps) | 556.1 to 596.1 | 580.3 | 572.7 | 577.8 | 583.3 |
-| phase 3 width at the conduction level (ps) | 556.1 to 596.1 | 587.5 | 574.8 | 579.2 | 587.9 |
-| phase 4 width at the conduction level (ps) | 556.1 to 596.1 | 580.4 | 571.9 | 578.8 | 583.3 |
-| slowest phase edge, 20-80% (ps) | at most 50 at ss |  | 42.6 | 46.8 |  |
-| quad_gen with its stages (mW) | at most 24 at tt | **26.94** |  |  |  |
-| filter switch on-resistance (ohm) | 1.2 at tt, 2 at ss_hot | 1.05 |  |  1.96 |  |
-| filter transfer at 1 MHz below fc (dB) | at least 20 | 23.65 | 23.31 | **18.86** | 26.56 |
-| filter transfer at 2fc below fc (dB) | at least 20 | 23.77 | 23.57 | **19.17** | 26.22 |
-| strap metal of the worst path (ohm) | at most 0.2 | 0.035 | 0.031 | 0.054 | 0.021 |
+| hand-over 12 at the conduction level (ps) | within 10 | -5.7 | +6.7 | +3.4 | -9.5 |
+| hand-over 23 at the conduction level (ps) | within 10 | -5.3 | +8.9 | +4.3 | -9.2 |
+| hand-over 34 at the conduction level (ps) | within 10 | -5.7 | +6.7 | +3.4 | -9.5 |
+| hand-over 41 at the conduction level (ps) | within 10 | -5.3 | +8.9 | +4.4 | -9.2 |
+| phase 1 width at the conduction level (ps) | 556.1 to 596.1 | 585.1 | 568.4 | 572.3 | 587.8 |
+| phase 2 width at the conduction level (ps) | 556.1 to 596.1 | 578.2 | 567.7 | 571.7 | 583.2 |
+| phase 3 width at the conduction level (ps) | 556.1 to 596.1 | 585.1 | 569.5 | 573.2 | 587.8 |
+| phase 4 width at the conduction level (ps) | 556.1 to 596.1 | 578.3 | 566.6 | 572.7 | 583.2 |
+| slowest phase edge, 20-80% (ps) | at most 50 at ss |  | 47.4 | **55.8** |  |
+| quad_gen with its stages (mW) | at most 24 at tt | **30.63** |  |  |  |
+| filter switch on-resistance (ohm) | 1.2 at tt, 2 at ss_hot | 1.04 |  | 1.95 |  |
+| filter transfer at 1 MHz below fc (dB) | at least 20 | 23.51 | 23.01 | **18.50** | 26.59 |
+| filter transfer at 2fc below fc (dB) | at least 20 | 23.75 | 23.27 | **18.79** | 26.40 |
+| metal of the worst filter path (ohm) | at most 0.2 | 0.042 | 0.038 | 0.066 | 0.026 |
 | DAC source unit headroom (mV) | at least 100 | 197 | 153 | 155 | 238 |
 | DAC cascode unit headroom (mV) | at least 100 | 433 | 328 | 342 | 534 |
-| retiming setup (ps) | at least 100 | 1505 | 1384 | 1396 | 830 |
+| retiming setup (ps) | at least 100 | 1506 | 1385 | 1396 | 830 |
 | retiming hold (ps) | at least 100 | 173 | 262 | 266 | 136 |
 | I R_L change over -40 to 125 C (%) | within 10 | -3.1 | -4.2 | -4.2 | -2.2 |
 | detector shift, 100 mV at fc (mV) | at least 3 | 5.3 | 7.2 | 5.5 | 4.6 |
@@ -57,32 +57,32 @@ The rows on the model (noise floor, SNDR and agreement) and on the logic (bench,
 | detector input load (fF) | at most 500 | 105 | 96 | 89 | 118 |
 | gate-level sequencer mismatches | 0 | 0 | 0 | 0 | 0 |
 
-The DAC halves, six fixed-seed samples at tt and at ss_cold (`dac_mismatch` bench): (I_A - I_B)/I from -0.165 to +0.161% against the project's limit of 1%, and the halves' current steps from -1.9 to +2.7 ps apart against 5 ps.
+The metal of the worst filter path comes from the `npath` bench on the merged extraction, where every strap and trunk segment is a kit metal resistor.
 
-The phases and the filter, six fixed-seed samples at tt and at ff_cold, come from `signoff sim` runs and not from the clean-clone run. On the `quad_gen` bench the phase widths ran from 570.6 to 596.6 ps (window 556.1 to 596.1) and the hand-overs from -14.4 to -3.9 ps (limit 10 ps either way). Hand-overs 12, 23 and 41 and the ph3 width miss in some samples and stand in `signoff/pending`. On the `npath_mismatch` bench, with ideal phases, the rejection estimate ran from 18.61 to 18.64 dB at tt and from 17.34 to 17.37 dB at ff_cold against 15 dB, and the two switches of a pair differed by at most 0.17% in on-resistance.
+Mismatch, six fixed-seed samples at each bench's typical and worst corner (same run). The DAC halves (`dac_mismatch`, tt and ss_cold) differ by -0.165 to +0.161% in current against the project's limit of 1%, and their current steps lie -1.9 to +2.7 ps apart against 5 ps. The rejection estimate of npath with ideal phases (`npath_mismatch`, tt and ff_cold) reads 17.91 to 19.03 dB against 15. On the `quad_gen` bench (tt and ff_cold) the hand-overs reach -12.43 ps and the ph3 width 604.18 ps, against -10 ps and 596.1 ps, so the hand-over and width rows under mismatch stand in `signoff/pending`.
 
 The crossings in `signoff/crossed.toml`, on the same run (rejection and the filter rows run at ss_hot_low alone, the filter's worst case):
 
 | crossed row | limit | ss_hot_low | ff_hot_low | ss_cold_low | sf_cold | fs_cold | ff_cold_high |
 |---|---|---|---|---|---|---|---|
-| rejection at fc - 50 MHz (dB) | at least 15 | 16.41 |  |  |  |  |  |
-| rejection at fc + 50 MHz (dB) | at least 15 | 16.41 |  |  |  |  |  |
-| hand-over 12 (ps) | within 10 | -7.2 | -7.8 | -2.4 | -0.2 | -4.0 | -5.0 |
-| hand-over 23 (ps) | within 10 | -6.4 | -7.3 | -0.7 | +0.7 | -2.9 | -4.6 |
-| phase 1 width (ps) | 556.1 to 596.1 | 587.7 | 586.0 | 584.7 | 579.6 | 585.1 | 584.1 |
-| phase 2 width (ps) | 556.1 to 596.1 | 578.1 | 581.3 | 570.7 | 572.5 | 574.5 | 577.8 |
+| rejection at fc - 50 MHz (dB) | at least 15 | 16.49 |  |  |  |  |  |
+| rejection at fc + 50 MHz (dB) | at least 15 | 16.45 |  |  |  |  |  |
+| hand-over 12 (ps) | within 10 | -1.7 | -9.7 | +2.3 | +2.6 | +0.9 | -5.7 |
+| hand-over 23 (ps) | within 10 | -0.8 | -9.4 | +4.6 | +3.6 | +2.5 | -5.1 |
+| phase 1 width (ps) | 556.1 to 596.1 | 582.1 | 588.2 | 580.3 | 577.0 | 580.3 | 585.0 |
+| phase 2 width (ps) | 556.1 to 596.1 | 573.0 | 583.1 | 565.0 | 569.5 | 568.9 | 578.1 |
 | DAC source headroom (mV) | at least 100 | 137 | 198 | 141 | 143 | 221 | 255 |
 | DAC cascode headroom (mV) | at least 100 | 237 | 141 | 244 | 292 | 252 | 618 |
 | DAC output common mode (V) | at most 0.5 | 0.341 | 0.416 | 0.320 | 0.300 | 0.407 | 0.417 |
-| filter switch on-resistance (ohm) | at most 2 | 1.96 |  |  |  |  |  |
-| filter transfer at 1 MHz below fc (dB) | at least 20 | 18.88 |  |  |  |  |  |
-| filter transfer at 2fc below fc (dB) | at least 20 | 19.20 |  |  |  |  |  |
+| filter switch on-resistance (ohm) | at most 2 | 1.94 |  |  |  |  |  |
+| filter transfer at 1 MHz below fc (dB) | at least 20 | 18.52 |  |  |  |  |  |
+| filter transfer at 2fc below fc (dB) | at least 20 | 18.85 |  |  |  |  |  |
 
 Figures in bold miss their budget, and each stands in `signoff/pending` with its reason. The hand-over is positive for a gap and negative for an overlap.
 
 ### CI cost
 
-The same clean-clone `.ci/run` took 156.8 CPU-minutes (user plus system) and 33 minutes on 8 cores. On this machine the first landed tt system run took 36.0 CPU-minutes (`signoff sim signoff/rfdac.toml system --corner tt` on the landed commit, with other runs beside it), against 11.0 where it landed, so these scale to about 47.9 CPU-minutes for `.ci/run` on that machine. The slowest bench corner is `system` at ff_cold, 14.4 minutes in that run (about 4.4 on that machine), then `system` at tt (12.4) and `rejection` at ff_cold (7.7). The core's DRC took 1002 s of one core for npath and quad_gen together, run beside other simulations.
+The CPU time of `.ci/run` was not measured in full on this landing. The clean-clone run on 5b4ba3f, which made the figures above, was stopped during its last check (the planted fault of `signoff/rfdac.toml`) once every row had been measured, because two mismatch rows were missing from `signoff/pending`. In it the system bench finished at ff_cold about 11.5 minutes after the rfdac benches started on 8 cores, against a budget of about 14.7 minutes on this machine, where the first landed tt system run took 36.0 CPU-minutes against 11.0 where it landed. The last full measurement, 156.8 CPU-minutes for `.ci/run` (about 47.9 on that machine), was taken before npath was simulated extracted and before quad_gen was drawn. Since then `make` extracts and merges npath (about 2 CPU-minutes), the main configuration extracts npath again for its match (about 2), the core's DRC covers quad_gen as well (690 s of KLayout and Magic together for both cells), and the mismatch rows of quad_gen and npath add 24 short runs (about 6 CPU-minutes).
 
 npath is drawn by `layout/npath.tcl` and quad_gen by `layout/quad_gen.tcl`, both sourced by `layout/core.tcl` (plot in `doc/layout.png`), and `signoff/core.toml` passes DRC (Magic and KLayout), LVS and extraction on both (same run). npath takes 0.637 mm2 with 51.9 pF of extracted wiring, and its worst filter path holds 0.042, 0.066 and 0.026 ohm of metal at tt, ss_hot and ff_cold (`path_metal`, extracted). quad_gen takes 0.060 mm2 with 1.85 pF of wiring, and each of its 1.5 mm phase runs measures 23.2, 36.3 and 14.8 ohm there (`phase_line`, extracted). The two are separate cells, and the floorplan that joins them to the rest of the IP is not drawn.
 

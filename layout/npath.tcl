@@ -126,7 +126,7 @@ proc filter_switch {x0 name plate} {
     global pitch switch_nf switch_finger edge band_edge
     set half [expr {$switch_finger / 2.0}]
     set xc [expr {$x0 + $switch_nf * $pitch / 2.0}]
-    lassign [ldevice sky130_fd_pr__nfet_01v8_lvt $switch_nf $switch_finger $xc 0 0] x0 xn
+    lassign [ldevice sky130_fd_pr__nfet_01v8_lvt $switch_nf $switch_finger $xc 0 0 1] x0 xn
     set left [expr {$x0 - 0.3}]
     set right [expr {$xn + 0.3}]
 

@@ -143,5 +143,10 @@ Driver stripes loading the switch gates
 Supply and phase edges with the drawn filter
    With npath simulated from its merged extraction, the whole circuit took 64.19 mW at tt against 60 mW (``system`` bench, before the driver stripes were cut), where the schematic had read 59.54 mW. The drawn wiring on each switch-gate line and on each first-stage output (0.45 and 0.20 pF before the driver stripes were cut, 0.34 and 0.16 pF after) adds about 4 mW of gate drive, and it slows the switch-gate edges, so the slowest one reads 55.76 ps at ss_hot against 50 ps. The two rows pull against each other: a stronger last stage would restore the edge but take more power. The rows stand in ``signoff/pending``.
 
+   A split of the supply at tt, from scratch copies of the ``quad_gen`` and ``dac`` benches with an ammeter on each group of blocks (npath extracted), gave 26.6 mW in the DAC's current, 4.0 mW in its four switch drivers, 1.2 mW in its clock input and 0.3 mW in its retiming logic; in quad_gen 1.3 mW in the clock input, 0.4 mW in the divider and polarity buffers, 4.3 mW in the NAND gates and light stages and 24.7 mW in the npath stages with the switch gates; the bias, detector and sequencer take 0.7 mW together. A fourth attempt scaled the npath stages' finger widths in a copy of the merged extraction, with the drawn wiring left as it was (``quad_gen`` bench). The last stage at 0.75 times gave 28.51 mW at tt (30.65 before), but a 68.5 ps edge at ss_hot and hand-overs of -13.1 ps at ff_cold; both stages at 0.6 times gave 27.22 mW, 83.0 ps and -16.9 ps; the first stage alone at 0.7 times gave 29.71 mW and 59.2 ps. The switch gates and their wiring take most of the stages' power, so no driver size brings the supply within 60 mW without losing the edge and hand-over rows. A stronger pull-down in the last stage (1.25 times) brought the ss_hot edge only to 53.1 ps and opened gaps of +14 to +16 ps at both slow corners.
+
+Output node capacitance with the drawn filter
+   A scratch AC deck at tt (clocks and codes static, all four phases low, npath from its merged extraction, the other blocks schematic) gave 6.18 pF on each output at fc: the 1 pF load, 0.16 pF of wiring and load resistor, 1.09 pF from the DAC halves (0.27 pF of it the cascode drains, seen through the on switch, and 0.20 pF the switch drains), 3.29 pF from npath, 0.11 pF from the detector and 0.54 pF from the trunks' 0.27 pF coupling, which a differential signal sees twice. Of npath's share, 0.61 pF was switch junction, 1.37 pF the switches' own overlap and 1.08 pF the coupling of each switch's output stripes to its plate stripes (271 fF a switch), which counts in every switch that is off. Each switch stripe ran on met1 and met2 over the full finger height beside the stripes of the other net. The switches now keep each stripe's via1 and met2 under its own met3 bar, as the driver stripes do, which cuts that coupling to 171 fF a switch. The carrier at tt moved from -14.44 to -14.27 dBm (``system`` bench, npath extracted), with the supply at 63.20 mW. The met1 that now carries half of each stripe's current to its vias adds, by a hand estimate from the met1 sheet, about 0.012 ohm to each path at tt, which the capacitance-only extraction does not show.
+
 Edge offset with the drawn filter
    The same wiring delays the phases at the switches, which the DAC's clock path does not copy. With clk_lo2 8 ps after clk_fs, the edge offset moved from -20 to -42 ps at tt and from -29 to -61 ps at ss_cold (``retime`` bench), against the -50 to 0 ps window. clk_lo2 now leads clk_fs by 18 ps at the pins, which moves every offset about 26 ps toward the boundaries.

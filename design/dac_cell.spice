@@ -14,10 +14,10 @@ xpb out b mid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=
 
 * copy of the quad_gen phase gate
 .subckt dac_cell_nand2 a b out vdd vss
-xna out a mid vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ as quad_gen_nand2
-xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ as quad_gen_nand2
-xpa out a vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.6 ps=14.6 $ as quad_gen_nand2
-xpb out b vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.6 ps=14.6 $ as quad_gen_nand2
+xna out a mid vss sky130_fd_pr__nfet_01v8 w=7.8 l=0.15 ad=2.26 as=2.26 pd=16.18 ps=16.18 $ as quad_gen_nand2
+xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=7.8 l=0.15 ad=2.26 as=2.26 pd=16.18 ps=16.18 $ as quad_gen_nand2
+xpa out a vdd vdd sky130_fd_pr__pfet_01v8 w=7.4 l=0.15 ad=2.15 as=2.15 pd=15.38 ps=15.38 $ as quad_gen_nand2
+xpb out b vdd vdd sky130_fd_pr__pfet_01v8 w=7.4 l=0.15 ad=2.15 as=2.15 pd=15.38 ps=15.38 $ as quad_gen_nand2
 .ends
 
 * copy of the quad_gen divider latch, transparent while clk is high
@@ -54,15 +54,15 @@ xg in vdd n0 vdd vss dac_cell_nand2
 
 * light stage as in quad_gen, with its starved pull-down and delayed pull-up
 xrvt vdd vfall vss sky130_fd_pr__res_high_po w=0.69 l=75 $ as in quad_gen
-xrvb vfall vss vss sky130_fd_pr__res_high_po w=0.69 l=125 $ as in quad_gen
+xrvb vfall vss vss sky130_fd_pr__res_high_po w=0.69 l=122 $ as in quad_gen
 xcvf vfall vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ as in quad_gen
 xrp n0 gp sky130_fd_pr__res_generic_po w=1 l=4 $ as in quad_gen
 xp1 n1 gp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=4 ad=13.92 as=13.92 pd=98.32 ps=98.32 $ as in quad_gen
-xn1 n1 n0 ns vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32 $ as in quad_gen
-xns ns vfall vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=10 ad=34.8 as=34.8 pd=245.8 ps=245.8 $ as in quad_gen
+xn1 n1 n0 ns vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32 $ as in quad_gen
+xns ns vfall vss vss sky130_fd_pr__nfet_01v8 w=102 l=0.15 nf=10 ad=29.58 as=29.58 pd=209.8 ps=209.8 $ as in quad_gen
 xrun n1 n1f vss dac_cell_run
 x2 n1f n2 vdd vss dac_cell_inv wn=36 wp=94 nf=14 $ strong pull-up, weak pull-down, so the pair crosses low (0.33 v at tt)
-xpad n1f spare vdd vss dac_cell_inv wn=44 wp=146 nf=18 $ with x2 loads the run as the first npath stage does
+xpad n1f spare vdd vss dac_cell_inv wn=40 wp=134 nf=18 $ with x2 loads the run as the first npath stage does
 x3 n2 sw vdd vss dac_cell_inv wn=110 wp=230 nf=32 $ about 1 pf of switch gate
 .ends
 
@@ -84,13 +84,13 @@ xrtop vdd vb vss sky130_fd_pr__res_high_po w=0.69 l=50 $ as quad_gen
 xrbot vb vss vss sky130_fd_pr__res_high_po w=0.69 l=75 $ as quad_gen
 xcvb vb vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ as quad_gen
 
-* ac coupling, a capacitive divider gives about 0.16 v peak to peak
+* ac coupling, a capacitive divider gives about 0.2 v peak to peak
 xcin clk inp sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ as quad_gen
-xcsh inp vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ as quad_gen
+xcsh inp vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19 $ as quad_gen
 xrinp inp vb vss sky130_fd_pr__res_high_po w=0.69 l=6 $ as quad_gen
 * the reference side gets the same capacitors, both to vss
 xcref inn vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ as quad_gen
-xcshn inn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ as quad_gen
+xcshn inn vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19 $ as quad_gen
 xrinn inn vb vss sky130_fd_pr__res_high_po w=0.69 l=6 $ as quad_gen
 
 * tail bias
@@ -174,10 +174,10 @@ xlpb rb vdd vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 p
 xlpbb rbb vdd vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same
 
 * polarity buffers, each loaded by a spare gate as in quad_gen
-xba rab abuf vdd vss dac_cell_inv wn=3 wp=6 $ as quad_gen
-xbab ra abbuf vdd vss dac_cell_inv wn=3 wp=6 $ as quad_gen
-xbb rbb bbuf vdd vss dac_cell_inv wn=3 wp=6 $ as quad_gen
-xbbb rb bbbuf vdd vss dac_cell_inv wn=3 wp=6 $ as quad_gen
+xba rab abuf vdd vss dac_cell_inv wn=3.6 wp=6 $ as quad_gen
+xbab ra abbuf vdd vss dac_cell_inv wn=3.6 wp=6 $ as quad_gen
+xbb rbb bbuf vdd vss dac_cell_inv wn=3.6 wp=6 $ as quad_gen
+xbbb rb bbbuf vdd vss dac_cell_inv wn=3.6 wp=6 $ as quad_gen
 xda abuf vdd spare1 vdd vss dac_cell_nand2
 xdab abbuf vdd spare2 vdd vss dac_cell_nand2
 xdb bbuf vdd spare3 vdd vss dac_cell_nand2

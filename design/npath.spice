@@ -1,7 +1,7 @@
 * last stage of each phase driver, placed beside its switch pair so the long run from quad_gen stays light
 .subckt npath_driver in gate vdd vss
-x2 in n2 vdd vss npath_inv wn=80 wp=240 nf=32 $ fan-out about 3, so x3 sees sharp inputs
-x3 n2 gate vdd vss npath_inv wn=200 wp=720 nf=96 $ 20-80% under 50 ps into 2.8 pf at ss_hot
+x2 in n2 vdd vss npath_inv wn=76 wp=228 nf=32 $ fan-out about 3, so x3 sees sharp inputs
+x3 n2 gate vdd vss npath_inv wn=192 wp=684 nf=96 $ 20-80% under 50 ps into 2.8 pf at ss_hot
 .ends
 
 * even finger counts with shared diffusions 0.29 um long: nf/2 drain regions between the

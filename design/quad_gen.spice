@@ -17,13 +17,13 @@ xrtop vdd vb vss sky130_fd_pr__res_high_po w=0.69 l=50 $ about 24 kohm, drawn as
 xrbot vb vss vss sky130_fd_pr__res_high_po w=0.69 l=75 $ about 36 kohm, leaves the first tail 0.2 v at ss_cold; three 25 um segments
 xcvb vb vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ about 0.5 pf
 
-* ac coupling, a capacitive divider gives about 0.16 v peak to peak
+* ac coupling, a capacitive divider gives about 0.2 v peak to peak
 xcin clk inp sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 0.1 pf
-xcsh inp vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pf
+xcsh inp vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19 $ about 0.7 pf
 xrinp inp vb vss sky130_fd_pr__res_high_po w=0.69 l=6 $ about 3 kohm, 3.3 ns
 * the reference side gets the same capacitors, both to vss
 xcref inn vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ as xcin
-xcshn inn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ as xcsh
+xcshn inn vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19 $ as xcsh
 xrinn inn vb vss sky130_fd_pr__res_high_po w=0.69 l=6 $ as xrinp
 
 * tail bias
@@ -64,10 +64,10 @@ xcb ckb ck vdd vss quad_gen_inv wn=0.6 wp=1.2 $ same
 
 * input a sits at the top of the stack and triggers every rise
 .subckt quad_gen_nand2 a b out vdd vss
-xna out a mid vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ weak pull-down delays each phase rise more at high temperature
-xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ same as xna
-xpa out a vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.6 ps=14.6 $ weak pull-up, a stronger one opens a gap at ss_cold
-xpb out b vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.6 ps=14.6 $ same as xpa
+xna out a mid vss sky130_fd_pr__nfet_01v8 w=7.8 l=0.15 ad=2.26 as=2.26 pd=16.18 ps=16.18 $ weak pull-down delays each phase rise more at high temperature
+xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=7.8 l=0.15 ad=2.26 as=2.26 pd=16.18 ps=16.18 $ same as xna
+xpa out a vdd vdd sky130_fd_pr__pfet_01v8 w=7.4 l=0.15 ad=2.15 as=2.15 pd=15.38 ps=15.38 $ weak pull-up, a stronger one opens a gap at ss_cold
+xpb out b vdd vdd sky130_fd_pr__pfet_01v8 w=7.4 l=0.15 ad=2.15 as=2.15 pd=15.38 ps=15.38 $ same as xpa
 .ends
 
 * dual-rail latch, transparent while clk is high
@@ -92,8 +92,8 @@ xoqb x qb vdd vss quad_gen_inv wn=2 wp=4 $ same
 xg a b n0 vdd vss quad_gen_nand2
 xrp n0 gp sky130_fd_pr__res_generic_po w=1 l=4 $ delays the pull-up gate and so every rise, which centres the hand-overs
 xp1 ph gp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=8 ad=7.92 as=9.66 pd=50.64 ps=63.22 $ drives the run and the first stage in npath; 6 um fingers fit the driver's row
-xn1 ph n0 ns vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.96 as=5.7 pd=25.32 ps=37.9 $ same
-xns ns vb vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=20 ad=19.8 as=21.54 pd=126.6 ps=139.18 $ starves the fall at high threshold; 6 um fingers as xp1
+xn1 ph n0 ns vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=5 ad=6.21 as=6.21 pd=40.34 ps=40.34 $ same, in five 6.4 um fingers
+xns ns vb vss vss sky130_fd_pr__nfet_01v8 w=102 l=0.15 nf=17 ad=17.7 as=17.7 pd=113.9 ps=113.9 $ starves the fall at high threshold; 6 um fingers as xp1
 .ends
 
 * run to the driver stages beside the switches, 1.5 mm of 3 um metal 3 in four segments,
@@ -116,14 +116,14 @@ xm ib i ckb ck q qb vdd vss quad_gen_latch
 xs q qb ck ckb i ib vdd vss quad_gen_latch
 
 * polarity buffers
-xbi ib ibuf vdd vss quad_gen_inv wn=3 wp=6 $ two gate inputs each
-xbib i ibbuf vdd vss quad_gen_inv wn=3 wp=6 $ same
-xbq qb qbuf vdd vss quad_gen_inv wn=3 wp=6 $ same
-xbqb q qbbuf vdd vss quad_gen_inv wn=3 wp=6 $ same
+xbi ib ibuf vdd vss quad_gen_inv wn=3.6 wp=6 $ two gate inputs each
+xbib i ibbuf vdd vss quad_gen_inv wn=3.6 wp=6 $ same
+xbq qb qbuf vdd vss quad_gen_inv wn=3.6 wp=6 $ same
+xbqb q qbbuf vdd vss quad_gen_inv wn=3.6 wp=6 $ same
 
 * bias of the starving devices
 xrvt vdd vfall vss sky130_fd_pr__res_high_po w=0.69 l=75 $ about 36 kohm, three 25 um segments
-xrvb vfall vss vss sky130_fd_pr__res_high_po w=0.69 l=125 $ about 60 kohm, 0.62 vdd; five 25 um segments
+xrvb vfall vss vss sky130_fd_pr__res_high_po w=0.69 l=122 $ about 59 kohm, 0.62 vdd; five 24.4 um segments
 xcvf vfall vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pf against the gate kick
 
 * phases in time order

@@ -89,24 +89,27 @@ proc inverter {xs wn wp nf} {
 }
 
 # last stages of one phase; returns the right edge of its output on met3
+# and the top that a strap from it may reach
 proc driver {xs phase index} {
     global sizes
     set x $xs
     set previous {}
     foreach s $sizes {
         lassign $s wn wp nf
-        lassign [inverter $x $wn $wp $nf] x0 xn
+        lassign [inverter $x $wn $wp $nf] x0 xn yn yp
         if {$previous ne ""} {
-            # previous output to this gate spine
-            lrect m3 $previous -1.0 [expr {$x + 0.6}] 1.0
+            # previous output to this gate spine; each strap stays 0.5 um below
+            # the vdd bar of the stage it leaves, which is wide metal
+            lrect m3 $previous -1.0 [expr {$x + 0.6}] [expr {min(1.0, $previous_top)}]
             ldrop [expr {$x + 0.05}] -0.6 [expr {$x + 0.55}] 0.6
         } else {
             lpin $phase m1 $x -1.0 [expr {$x + 0.6}] 1.0 $index
         }
         set previous [expr {$xn + 0.3}]
+        set previous_top [expr {$yp - 0.3}]
         set x [expr {$xn + 3.0}]
     }
-    return $previous
+    return [list $previous [expr {min(1.0, $previous_top)}]]
 }
 
 # dummy switch fingers with every terminal on vss
@@ -166,7 +169,7 @@ proc switch_row {groups} {
     set start [expr {[dummy $row_left] + 4.0}]
     foreach group $groups {
         lassign $group phase first second
-        set drive [driver $start ph$phase [expr {4 + $phase}]]
+        lassign [driver $start ph$phase [expr {4 + $phase}]] drive drive_top
         set x0 [expr {$drive + 3.7}]
         set bar1 [filter_switch $x0 $phase$first [dict get $plates $phase$first]]
         set x0 [expr {[lindex $bar1 1] + 2.26}]
@@ -181,7 +184,7 @@ proc switch_row {groups} {
             lrect via1 $spine [expr {$y1 + 0.06}] $end [expr {$y2 - 0.06}]
         }
         lrect m1 $spine [expr {-$half - 1.1}] [expr {$spine + 0.6}] [expr {$half + 1.1}]
-        lrect m3 $drive -1.0 [expr {$spine + 0.6}] 1.0
+        lrect m3 $drive -1.0 [expr {$spine + 0.6}] $drive_top
         ldrop [expr {$spine + 0.05}] -0.6 [expr {$spine + 0.55}] 0.6
         lpin g$phase m1 $spine [expr {-$half - 1.1}] [expr {$spine + 0.6}] [expr {$half + 1.1}]
         if {$mirror_x eq ""} {

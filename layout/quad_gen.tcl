@@ -250,37 +250,40 @@ proc phase_driver {sx sy} {
     set n sky130_fd_pr__nfet_01v8
     set p sky130_fd_pr__pfet_01v8
 
-    # nand: b at the bottom of the n stack, a above it; p pair in parallel
+    # nand: b at the bottom of the n stack, a above it; p pair in parallel.
+    # The n pair sits 0.2 um above the light stage's row, so that its lower
+    # gate contacts clear the vss rail.
     set yn [expr {$sy + 6.0}]
-    set yp [expr {$sy + 16.1}]
+    set yg [expr {$sy + 6.2}]
+    set yp [expr {$sy + 16.3}]
     set xb [expr {$sx + 2.0}]
     set xa [expr {$sx + 5.0}]
-    set sb [transistor $n 6 0.15 1 $xb $yn]
-    set sa [transistor $n 6 0.15 1 $xa $yn]
-    stub $sb 0 $yn 6 [expr {$sx + 0.8}]
-    rect m2 [expr {$sx + 0.8}] [expr {$sy + 0.5}] [expr {$sx + 1.1}] $yn
-    stub $sb 1 $yn 6 [expr {$xa - 0.3}]
-    stub $sa 0 $yn 6 [expr {$xb + 0.3}]
-    stub $sa 1 $yn 6 [expr {$sx + 6.4}]
-    set qb [transistor $p 7 0.15 1 $xb $yp]
-    set qa [transistor $p 7 0.15 1 $xa $yp]
+    set sb [transistor $n 7.8 0.15 1 $xb $yg]
+    set sa [transistor $n 7.8 0.15 1 $xa $yg]
+    stub $sb 0 $yg 7.8 [expr {$sx + 0.8}]
+    rect m2 [expr {$sx + 0.8}] [expr {$sy + 0.5}] [expr {$sx + 1.1}] $yg
+    stub $sb 1 $yg 7.8 [expr {$xa - 0.3}]
+    stub $sa 0 $yg 7.8 [expr {$xb + 0.3}]
+    stub $sa 1 $yg 7.8 [expr {$sx + 6.4}]
+    set qb [transistor $p 7.4 0.15 1 $xb $yp]
+    set qa [transistor $p 7.4 0.15 1 $xa $yp]
     set stripes [concat $qb [lreverse $qa]]
-    bar $stripes 0 1 $yp 7 [expr {$sx + 1.5}] [expr {$sx + 5.5}]
-    bar $stripes 1 0 $yp 7 [expr {$sx + 1.5}] [expr {$sx + 6.4}]
+    bar $stripes 0 1 $yp 7.4 [expr {$sx + 1.5}] [expr {$sx + 5.5}]
+    bar $stripes 1 0 $yp 7.4 [expr {$sx + 1.5}] [expr {$sx + 6.4}]
     rect m2 [expr {$sx + 1.5}] [expr {$yp + 0.2}] [expr {$sx + 5.5}] [expr {$sy + 25.5}]
 
     # gates a and b through the channel
-    foreach x [list $xb $xa] y {10.8 9.9} {
-        rect m1 [expr {$x - 0.145}] [expr {$sy + 9.16}] [expr {$x + 0.145}] [expr {$sy + 12.395}]
+    foreach x [list $xb $xa] y {11.5 10.6} {
+        rect m1 [expr {$x - 0.145}] [expr {$sy + 10.26}] [expr {$x + 0.145}] [expr {$sy + 12.395}]
         stack $x [expr {$sy + $y}]
         via3 $x [expr {$sy + $y}]
     }
 
     # nand output on its own m3 column, to the light stage's gates
     set xo [expr {$sx + 6.2}]
-    via2 $xo [expr {$yn + 1.5}]
+    via2 $xo [expr {$yg + 1.5}]
     via2 $xo [expr {$yp - 1.5}]
-    vwire m3 $xo [expr {$yn + 1.5}] [expr {$yp - 1.5}]
+    vwire m3 $xo [expr {$yg + 1.5}] [expr {$yp - 1.5}]
     stack $xo [expr {$sy + 10.6}]
     rect m1 [expr {$xo - 0.2}] [expr {$sy + 9.16}] [expr {$xo + 0.2}] [expr {$sy + 12.0}]
     pull_up_resistor $sx $sy
@@ -288,8 +291,8 @@ proc phase_driver {sx sy} {
     # light stage: pull-up, pull-down and the starving device below it
     set yq [expr {$sy + 15.6}]
     set up [transistor $p 48 0.15 8 [expr {$sx + 11.0}] $yq]
-    set dn [transistor $n 24 0.15 4 [expr {$sx + 10.0}] $yn]
-    set st [transistor $n 120 0.15 20 [expr {$sx + 17.4}] $yn]
+    set dn [transistor $n 32 0.15 5 [expr {$sx + 10.0}] $yn]
+    set st [transistor $n 102 0.15 17 [expr {$sx + 17.4}] $yn]
     set u1 [expr {[lindex $up 0] - 0.145}]
     set u2 [expr {[lindex $up end] + 0.145}]
     bar $up 0 1 $yq 6 $u1 $u2
@@ -297,8 +300,8 @@ proc phase_driver {sx sy} {
     rect m2 $u1 [expr {$yq + 0.2}] $u2 [expr {$sy + 25.5}]
     set d1 [expr {[lindex $dn 0] - 0.145}]
     set d2 [expr {[lindex $dn end] + 0.145}]
-    bar $dn 1 1 $yn 6 $d1 $d2
-    bar $dn 0 0 $yn 6 $d1 [expr {$sx + 12.1}]
+    bar $dn 1 1 $yn 6.4 $d1 $d2
+    bar $dn 0 0 $yn 6.4 $d1 [expr {$sx + 12.1}]
     set s1 [expr {[lindex $st 0] - 0.145}]
     set s2 [expr {[lindex $st end] + 0.145}]
     bar $st 1 1 $yn 6 [expr {$sx + 11.7}] $s2
@@ -313,16 +316,16 @@ proc phase_driver {sx sy} {
 
     # gate frames: pull-down from the nand output, starving device from
     # vfall, pull-up from the poly resistor
-    gate_line $n $yn 6 1 [expr {$xo - 0.2}] $d2
-    gate_line $n $yn 6 -1 [expr {$d1 - 0.65}] $d2
-    rect m1 [expr {$d1 - 0.65}] [expr {$sy + 2.44}] [expr {$d1 - 0.35}] [expr {$sy + 9.56}]
+    gate_line $n $yn 6.4 1 [expr {$xo - 0.2}] $d2
+    gate_line $n $yn 6.4 -1 [expr {$d1 - 0.65}] $d2
+    rect m1 [expr {$d1 - 0.65}] [expr {$sy + 2.24}] [expr {$d1 - 0.35}] [expr {$sy + 9.76}]
     gate_line $n $yn 6 1 [expr {$s1 - 0.6}] $s2
     gate_line $n $yn 6 -1 [expr {$s1 - 0.6}] $s2
     rect m1 [expr {$s1 - 0.6}] [expr {$sy + 2.44}] [expr {$s1 - 0.3}] [expr {$sy + 9.56}]
     set xv [expr {$sx + 15.0}]
-    rect m1 [expr {$xv - 0.2}] [expr {$sy + 9.16}] [expr {$xv + 0.2}] [expr {$sy + 11.9}]
-    stack $xv [expr {$sy + 11.7}]
-    via3 $xv [expr {$sy + 11.7}]
+    rect m1 [expr {$xv - 0.2}] [expr {$sy + 9.16}] [expr {$xv + 0.2}] [expr {$sy + 12.8}]
+    stack $xv [expr {$sy + 12.6}]
+    via3 $xv [expr {$sy + 12.6}]
     gate_line $p $yq 6 1 [expr {$u1 - 0.65}] $u2
     gate_line $p $yq 6 -1 [expr {$u1 - 0.65}] $u2
     rect m1 [expr {$u1 - 0.65}] [expr {$sy + 11.995}] [expr {$u1 - 0.35}] [expr {$sy + 19.24}]
@@ -330,7 +333,7 @@ proc phase_driver {sx sy} {
     # output: both drains on m3 up to the run's first segment
     rect m3 [expr {$sx + 9.2}] [expr {$sy + 6.4}] [expr {$sx + 10.8}] [expr {$sy + 20.5}]
     rect m3 [expr {$sx + 9.2}] [expr {$sy + 17.5}] [expr {$sx + 27.0}] [expr {$sy + 20.5}]
-    rect via2 [expr {$sx + 9.3}] [expr {$sy + 6.5}] [expr {$sx + 10.7}] [expr {$sy + 8.9}]
+    rect via2 [expr {$sx + 9.3}] [expr {$sy + 6.5}] [expr {$sx + 10.7}] [expr {$sy + 8.8}]
     rect via2 [expr {$sx + 9.3}] [expr {$sy + 12.7}] [expr {$sx + 10.7}] [expr {$sy + 15.3}]
 
     # rails, n well over the p devices
@@ -426,7 +429,7 @@ foreach phase {1 2 3 4} {
     phase_driver $xd $sy
     phase_run [expr {$xd + 27.0}] $sy
     lassign [dict get $inputs $phase] a b
-    foreach net [list $a $b vfall] x [list 5.0 2.0 15.0] y {9.9 10.8 11.7} {
+    foreach net [list $a $b vfall] x [list 5.0 2.0 15.0] y {10.6 11.5 12.6} {
         set xbus [expr {$xd + [dict get $buses $net]}]
         thin m4 [expr {$sy + $y}] [expr {min($xbus, $tap_start)}] [expr {$xd + $x}]
         via3 $xbus [expr {$sy + $y}]
@@ -449,9 +452,10 @@ foreach k {0 1 2 3} {
 
 # latch row: master and slave, then the polarity buffers; the divider's
 # outputs run as equally long tracks 1.8 um apart, the buffered ones below
-# the row
+# the row. The row's vdd rail must lie on the drivers' vdd rail at 76.5 to
+# 77.5 um, so a taller n side moves its vss rail down.
 set rail_end [expr {$xd - 15.5}]
-logic_row 76.0 $rail_end 62.0 3.0 6.0 130.0
+logic_row 76.0 $rail_end 61.4 3.6 6.0 130.0
 set x 77.0
 foreach {d db clk clkb q qb l} {ib i ckb ck q qb m q qb ck ckb i ib s} {
     gate_column [expr {$x + 2.0}] 2 3 $d x$l $clk $clkb
@@ -465,7 +469,7 @@ foreach {d db clk clkb q qb l} {ib i ckb ck q qb m q qb ck ckb i ib s} {
     set x [expr {$x + 20.4}]
 }
 foreach {source buffered} {ib ibuf i ibbuf qb qbuf q qbbuf} {
-    inverter_column [expr {$x + 1.2}] 3 6 $source $buffered
+    inverter_column [expr {$x + 1.2}] 3.6 6 $source $buffered
     set x [expr {$x + 3.0}]
 }
 tracks {ck 63.0 xm 64.8 xs 64.8 i 66.6 q 68.4 ib 70.2 qb 72.0 xbm 73.8 xbs 73.8 ckb 75.6
@@ -629,8 +633,8 @@ foreach xc {50.0 54.0 58.0 62.0 66.0 70.0} l {8.2 8.2 8.2 10.3 10.3 10.3} {
 }
 
 # bias of the first pair, its ac coupling and the reference side
-lassign [mim 22 13.0 91.0] sh_top sh_bottom
-lassign [mim 22 13.0 64.0] shn_top shn_bottom
+lassign [mim 19 13.0 91.0] sh_top sh_bottom
+lassign [mim 19 13.0 64.0] shn_top shn_bottom
 lassign [mim 16 11.0 36.0] vb_top vb_bottom
 lassign [mim 7 33.0 98.0] in_top in_bottom
 lassign [mim 7 33.0 70.0] ref_top ref_bottom
@@ -740,7 +744,7 @@ via3 92.8 $y
 # fall bias: rvt from vdd, rvb to vss, both to vfall at their upper ends
 lassign [mim 20 95.0 15.0] vf_top vf_bottom
 lassign [resistor 3 25 112.0 37.6] rvt_vdd rvt_vfall
-lassign [resistor 5 25 120.0 37.6] rvb_vss rvb_vfall
+lassign [resistor 5 24.4 120.0 37.6] rvb_vss rvb_vfall
 foreach point [list $rvt_vfall $rvb_vfall] {
     lassign $point x y
     rect m1 [expr {$x - 0.295}] $y [expr {$x + 0.295}] 53.6

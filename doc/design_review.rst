@@ -76,7 +76,7 @@ The plan was reviewed before design work (R1 to R9), the first transistor-level 
      - Phase lines of 1.5 mm carrying the switch load cannot meet the 50 ps edge and the power row together.
      - high
      - The last two driver stages of each phase sit in ``npath`` beside their switch pair. Each 1.5 mm run from quad_gen is a light metal-3 line, drawn in the schematic as kit metal resistors with wire capacitance, and the DAC's clock path copies the light stage and the run.
-     - ``quad_gen`` bench (``phase_edge`` at ss_cold and ss_hot) and ``supply_power`` at tt, with npath extracted. Both miss there (55.85 ps at ss_hot, 63.24 mW at tt) and stand in ``signoff/pending``.
+     - ``quad_gen`` bench (``phase_edge`` at ss_cold and ss_hot) and ``supply_power`` at tt, with npath extracted. Both miss there and stand in ``signoff/pending``, with their figures in the README's results.
    * - R14
      - Each DAC half was one mismatch draw, because ``m`` copies without ``mult`` share one draw.
      - medium

@@ -99,7 +99,7 @@ Output trunk under the other output's straps
 Phase hand-overs under mismatch
    With six fixed-seed mismatch samples on the ``quad_gen`` bench, the hand-overs reached -14.44 ps at tt and -13.63 ps at ff_cold against -10 ps, and the ph3 width 596.60 ps at tt against 596.1 ps. The spread arises inside quad_gen. In every sample at tt the switch-gate widths at the conduction level are the quad_gen output widths at half the supply plus 11.7 to 12.7 ps, so the npath stages add about 0.5 ps at most. Two effects were seen in a scratch deck with more probes. The clock pair's high time moved from 584.7 ps to between 581.8 and 600.8 ps of its 1152.3 ps period, which alternates the widths by up to 21 ps. Adjacent phases also fall and rise through separate buffers, NAND gates and light stages, which moved single hand-overs by up to 7 ps. The nominal hand-overs sit at -7.6 to -9.7 ps, near the overlap limit, so there is no room for this spread. Five resizes were then run on the schematic (``quad_gen`` bench, npath as its schematic). A longer poly resistor in the light stage's pull-up gate centred the four corners within -2.2 to +1.9 ps but put the crossings at -14.7 (fs_cold) to +9.6 ps (ff_cold_high), because that resistor's own corner then set the centring. A smaller starving device with a lower bias ran away cold at 1.62 V (fs_cold -18.2 ps). Wider polarity buffers and NAND pull-downs gave -2.9 to +7.1 ps over all ten corners, and 10% smaller npath stages on top held every sample but slowed the ss_hot edge to 48.9 ps. The last resize (NAND 7.8/7.4 um, light-stage pull-down 29 um, starving device 108 um, polarity buffers 4.2/6 um, npath stages 76/228 and 192/684 um, with the DAC's copies alike) held every sample at tt and ff_cold (hand-overs -6.5 to +3.8 ps), every corner and crossing, and took 26.51 mW at tt. A scratch split of the worst old sample gave 1.8 ps from the NAND gates, 1.5 from the latches, 1.1 from the light stages, 0.7 from the polarity buffers and 0.1 from the npath stages. That resize was then applied to the schematic and the drawing. With npath simulated from its merged extraction it did not hold everywhere. The hand-overs opened to +12.8 ps at ss_hot, +10.65 ps at ss_cold and +10.7 ps at sf_cold, and tt sample 6 spread its widths from 554.3 to 595.86 ps, which is wider than the 40 ps window. A scratch run of that sample with each device group's mismatch removed (mult set very large) traced most of the width alternation to the first input pair, whose offset shifts the clock pair's duty cycle against the small input swing.
 
-   Four further size changes were made, with no change of topology. The shunt capacitors of the clock input (xcsh, xcshn) were cut from 22 to 19 um, which raises the swing at the first pair to about 0.2 V peak to peak, so its offset moves the duty cycle less. This adds about 3 ps of fixed alternation between ph1/ph3 and ph2/ph4 at tt. The light-stage pull-down was widened to 32 um and the polarity buffers' n devices were cut to 3.6 um. Together they narrow the spread between ss_hot and ff_hot_low, because the buffers move the hot, slow corner more and the pull-down moves the fast one more. The starving device was cut to 102 um, which moves the hand-overs toward overlap, most at the cold corners. The DAC's copies follow, and the drawn quad_gen follows every size. With npath extracted (``quad_gen`` bench, schematic quad_gen), the hand-overs lie within -6.0 ps (ff_hot_low) and +8.96 ps (ss_hot) over the four corners and six crossings. Over the six samples they lie within -4.09 and +3.94 ps at tt and within -6.16 and -0.76 ps at ff_cold, and the widths within 559.0 and 595.15 ps at tt and within 567.69 and 592.57 ps at ff_cold. quad_gen takes 30.15 mW at tt. The tightest margins are ss_hot (1.0 ps to the hand-over limit) and the ph3 width of tt sample 6 (0.95 ps). With the DAC's copies changed alike, the ``retime`` bench gives an edge offset of -11.8 ps at tt, -11.6 ps at ff_cold, -16.4 ps at ss_hot and -42.6 ps at ss_cold, with setup at least 829 ps and hold at least 137 ps. The DAC halves (``dac_mismatch``, six samples at tt and ss_cold) differ by -0.184 to +0.140% in current, and their steps lie -1.85 to +2.23 ps apart.
+   Four further size changes were made, with no change of topology. The shunt capacitors of the clock input (xcsh, xcshn) were cut from 22 to 19 um, which raises the swing at the first pair to about 0.2 V peak to peak, so its offset moves the duty cycle less. This adds about 3 ps of fixed alternation between ph1/ph3 and ph2/ph4 at tt. The light-stage pull-down was widened to 32 um and the polarity buffers' n devices were cut to 3.6 um. Together they narrow the spread between ss_hot and ff_hot_low, because the buffers move the hot, slow corner more and the pull-down moves the fast one more. The starving device was cut to 102 um, which moves the hand-overs toward overlap, most at the cold corners. The DAC's copies follow, and the drawn quad_gen follows every size. With npath extracted (single-bench runs of ``quad_gen``, ``retime`` and ``dac_mismatch``, schematic quad_gen), the hand-overs lie within -6.03 ps (ff_hot_low) and +8.93 ps (ss_hot) over the four corners and six crossings. Over the six samples they lie within -4.11 and +3.93 ps at tt and within -6.17 and -0.76 ps at ff_cold, and the widths within 559.01 and 595.16 ps at tt and within 567.70 and 592.57 ps at ff_cold. quad_gen takes 30.12 mW at tt. The tightest margins are ss_hot (1.07 ps to the hand-over limit) and the ph3 width of tt sample 6 (0.94 ps). With the DAC's copies changed alike, the ``retime`` bench gives an edge offset of -11.7 ps at tt, -11.5 ps at ff_cold, -16.3 ps at ss_hot and -42.5 ps at ss_cold, with setup at least 829 ps and hold at least 137 ps. The DAC halves (``dac_mismatch``, six samples at tt and ss_cold) differ by -0.184 to +0.140% in current, and their steps lie -1.85 to +2.23 ps apart.
 
 Stage strap beside a wide vdd bar in npath
    With the npath stages at 76/228 and 192/684 um, the p fingers became 7.125 um instead of 7.5 um, and each first stage's vdd bar on met3 came within 0.31 um of the strap that joins its output to the second stage's gate. The bar is wider than 3 um, so it needs 0.4 um (Magic met3.3d, KLayout m3.3cd), and the core's drc failed at eight places. The strap now ends 0.5 um below the vdd bar of the stage it leaves, and keeps its former height where the fingers are taller.

@@ -9,7 +9,7 @@ export PYTHONPATH := $(CURDIR)/python
 # yosys-abc hangs with a long TMPDIR
 export TMPDIR := /tmp
 
-.PHONY: all build sequencer cosim cases layout merged test pytest signoff clean
+.PHONY: all build sequencer cosim cases layout merged path_resistance test pytest signoff clean
 
 all: build
 	signoff sim signoff/rfdac.toml system --corner tt
@@ -50,6 +50,26 @@ build/merged/%.spice: build/layout/%.gds python/rfdac/merge.py
 	mkdir -p build/merged
 	signoff extract signoff/core.toml $*
 	$(PYTHON) -m rfdac.merge build/extracted/$*.spice $@
+
+# Magic's resistance extraction of filter path 1, at the kit's typical
+# resistances and again with every metal layer and via at zero; not run by test
+PATH_OUT ?= build/path_resistance
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+path_resistance: build/layout/npath.gds layout/path_resistance.tcl python/rfdac/path_resistance.py
+	mkdir -p $(PATH_OUT)/kit $(PATH_OUT)/metal_free
+	sed -E 's#^(\s*resist\s+\(allm[1-5]\)/metal[1-5]\s+)[0-9]+#\10#; s#^(\s*contact\s+(m2c|m3c|via3|via4)\s+)[0-9]+#\10#' \
+		$(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech > $(PATH_OUT)/metal_free/sky130A.tech
+	for pass in kit metal_free; do \
+		tech=; test $$pass = kit || tech=$(abspath $(PATH_OUT))/metal_free/sky130A.tech; \
+		OUT=$(abspath $(PATH_OUT))/$$pass TECH=$$tech magic -dnull -noconsole -rcfile $(MAGICRC) \
+			layout/path_resistance.tcl > $(PATH_OUT)/$$pass/magic.log 2>&1 \
+			|| { tail -20 $(PATH_OUT)/$$pass/magic.log; exit 1; }; \
+		test -s $(PATH_OUT)/$$pass/npath_path.res.ext || exit 1; \
+	done
+	$(PYTHON) -m rfdac.path_resistance $(PATH_OUT)/kit/npath_path.res.ext \
+		$(PATH_OUT)/metal_free/npath_path.res.ext > $(PATH_OUT)/path_resistance.txt
+	cat $(PATH_OUT)/path_resistance.txt
 
 doc/layout.png: build/layout/npath.gds layout/plot.py
 	$(PYTHON) layout/plot.py $< $@

@@ -153,5 +153,25 @@ Supply and phase edges with the drawn filter
 Output node capacitance with the drawn filter
    A scratch AC deck at tt (clocks and codes static, all four phases low, npath from its merged extraction, the other blocks schematic) gave 6.18 pF on each output at fc: the 1 pF load, 0.16 pF of wiring and load resistor, 1.09 pF from the DAC halves (0.27 pF of it the cascode drains, seen through the on switch, and 0.20 pF the switch drains), 3.29 pF from npath, 0.11 pF from the detector and 0.54 pF from the trunks' 0.27 pF coupling, which a differential signal sees twice. Of npath's share, 0.61 pF was switch junction, 1.37 pF the switches' own overlap and 1.08 pF the coupling of each switch's output stripes to its plate stripes (271 fF a switch), which counts in every switch that is off. Each switch stripe ran on met1 and met2 over the full finger height beside the stripes of the other net. The switches now keep each stripe's via1 and met2 under its own met3 bar, as the driver stripes do, which cuts that coupling to 171 fF a switch. The carrier at tt moved from -14.44 to -14.27 dBm (``system`` bench, npath extracted), with the supply at 63.20 mW. The met1 that now carries half of each stripe's current to its vias adds, by a hand estimate from the met1 sheet, about 0.012 ohm to each path at tt, which the capacitance-only extraction does not show.
 
+Path metal beyond the straps
+   Magic's resistance extraction of path 1 (outp through switch 1p to capacitor x and back through switch 1n to outn) puts 0.335 ohm of metal in series beyond the kit metal resistors, at the kit's typical sheet and via resistances (``make path_resistance``, extracted layout, run /tmp/pres/run14). The straps of the worst path carry 0.042 ohm in the netlist (``npath`` bench), so the drawn path holds about 0.38 ohm at tt against the 0.2 ohm row. The extraction runs on a flat copy of npath cut at the near edge of capacitor x, where each plate strap ends on a marker stub, so the capacitor's own plates are not counted. Each net is reduced between the kit resistor terminals or pins where the path enters and leaves it. With every finger terminal of a switch shorted the figure is 0.335 ohm, a lower bound, and with the same current in every finger it is also 0.335 ohm. The metal's share is what the figure loses when a second extraction sets every metal layer and via to zero. The other three paths are its mirror images, with plate a on the n switch of the pair in paths 3 and 4.
+
+   ======================================================  ==========
+   part of path 1                                          ohm
+   ======================================================  ==========
+   outp trunk column, from its strap to the 1p strap       0.050
+   switch 1p, drain stripes and bar                        0.030
+   switch 1p, source stripes, bars and plate bar           0.059
+   plate a, via stack from its strap to metal 3            0.062
+   plate b, from its strap to the capacitor edge           0.000
+   switch 1n, source stripes, bars and plate bar           0.059
+   switch 1n, drain stripes and bar                        0.030
+   outn trunk column, from the 1n strap to its strap       0.045
+   ======================================================  ==========
+
+   Magic's extresist builds its network from maximal tiles and routes each turn through one node on one layer, so it overstates wide sheets. A scratch finite-difference solution of a trunk column's corner (run /tmp/pres/run13), with its metal 3 and metal 4 in parallel (metal 5 as well for outn), gives 0.005 and 0.003 ohm instead of 0.050 and 0.045. The plate a stack holds 21 via4 and 522 via3 cuts in the drawing, which gives about 0.027 ohm by hand against Magic's 0.062 ohm. With these three parts replaced, the figure becomes about 0.21 ohm, so the path holds about 0.25 ohm at tt and, scaled as the straps scale (0.066 ohm at ss_hot), about 0.4 ohm at ss_hot. The switches' stripes, bars and plate bars, where the metal is narrow or evenly fed and Magic counts every via1 and via2 cut, give 0.18 ohm of the total, against the hand estimate of 0.012 ohm for the met1 alone in Output node capacitance with the drawn filter. The path metal row therefore does not hold for the drawing once what the straps leave out is counted, although the bench reads only the straps. No rejection run was made with the added resistance. By the figures in Budgets that set the design (bist-rf-dac architecture), 0.5 to 0.9 dB per ohm at ff_cold and about 2 dB per ohm at ss_hot, it would cost about 0.1 to 0.2 dB at ff_cold and 0.7 to 1 dB at ss_hot.
+
+   The same extraction puts 0.76 ohm of each path (0.71 ohm with the fingers shorted) in the diffusion, licon, li and mcon of the switch stripes, mostly the licon cuts at 185 ohm each. Magic counts about 14 licon cuts in a stripe where the drawing has 36, so this part is high, and by the drawn count it comes to about 0.3 ohm a switch. The kit's model carries an internal series resistance (rdsw 103.65 ohm um at tt, about 0.12 ohm for 896 um), and whether it already covers the diffusion contacts was not checked. This part is therefore left out of the path metal. If it adds to the model, each switch reads about 1.34 ohm at tt against its 1.2 ohm budget.
+
 Edge offset with the drawn filter
    The same wiring delays the phases at the switches, which the DAC's clock path does not copy. With clk_lo2 8 ps after clk_fs, the edge offset moved from -20 to -42 ps at tt and from -29 to -61 ps at ss_cold (``retime`` bench), against the -50 to 0 ps window. clk_lo2 now leads clk_fs by 18 ps at the pins, which moves every offset about 26 ps toward the boundaries.

@@ -52,16 +52,18 @@ build/merged/%.spice: build/layout/%.gds python/rfdac/merge.py
 	$(PYTHON) -m rfdac.merge build/extracted/$*.spice $@
 
 # Magic's resistance extraction of filter path 1, at the kit's typical
-# resistances and again with every metal layer and via at zero; not run by test
+# resistances and again with every metal layer and via at zero; not run by test.
+# The zeroed copy of the kit's tech file is written outside the repository.
 PATH_OUT ?= build/path_resistance
+METAL_FREE ?= $(TMPDIR)/rfdac_metal_free
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 path_resistance: build/layout/npath.gds layout/path_resistance.tcl python/rfdac/path_resistance.py
-	mkdir -p $(PATH_OUT)/kit $(PATH_OUT)/metal_free
+	mkdir -p $(PATH_OUT)/kit $(PATH_OUT)/metal_free $(METAL_FREE)
 	sed -E 's#^(\s*resist\s+\(allm[1-5]\)/metal[1-5]\s+)[0-9]+#\10#; s#^(\s*contact\s+(m2c|m3c|via3|via4)\s+)[0-9]+#\10#' \
-		$(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech > $(PATH_OUT)/metal_free/sky130A.tech
+		$(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech > $(METAL_FREE)/sky130A.tech
 	for pass in kit metal_free; do \
-		tech=; test $$pass = kit || tech=$(abspath $(PATH_OUT))/metal_free/sky130A.tech; \
+		tech=; test $$pass = kit || tech=$(METAL_FREE)/sky130A.tech; \
 		OUT=$(abspath $(PATH_OUT))/$$pass TECH=$$tech magic -dnull -noconsole -rcfile $(MAGICRC) \
 			layout/path_resistance.tcl > $(PATH_OUT)/$$pass/magic.log 2>&1 \
 			|| { tail -20 $(PATH_OUT)/$$pass/magic.log; exit 1; }; \

@@ -171,7 +171,7 @@ Path metal beyond the straps
 
    Magic's extresist builds its network from maximal tiles and routes each turn through one node on one layer, so it overstates wide sheets. A scratch finite-difference solution of a trunk column's corner (run /tmp/pres/run13), with its metal 3 and metal 4 in parallel (metal 5 as well for outn), gives 0.005 and 0.003 ohm instead of 0.050 and 0.045. The plate a stack holds 21 via4 and 522 via3 cuts in the drawing, which gives about 0.027 ohm by hand against Magic's 0.062 ohm. With these three parts replaced, the figure becomes about 0.21 ohm, so the path holds about 0.25 ohm at tt and, scaled as the straps scale (0.066 ohm at ss_hot), about 0.4 ohm at ss_hot. The switches' stripes, bars and plate bars, where the metal is narrow or evenly fed and Magic counts every via1 and via2 cut, give 0.18 ohm of the total, against the hand estimate of 0.012 ohm for the met1 alone in Output node capacitance with the drawn filter. The path metal row therefore does not hold for the drawing once what the straps leave out is counted, although the bench reads only the straps. No rejection run was made with the added resistance. By the figures in Budgets that set the design (bist-rf-dac architecture), 0.5 to 0.9 dB per ohm at ff_cold and about 2 dB per ohm at ss_hot, it would cost about 0.1 to 0.2 dB at ff_cold and 0.7 to 1 dB at ss_hot.
 
-   The same extraction puts 0.76 ohm of each path (0.71 ohm with the fingers shorted) in the diffusion, licon, li and mcon of the switch stripes, mostly the licon cuts at 185 ohm each. Magic counts about 14 licon cuts in a stripe where the drawing has 36, so this part is high, and by the drawn count it comes to about 0.3 ohm a switch. The kit's model carries an internal series resistance (rdsw 103.65 ohm um at tt, about 0.12 ohm for 896 um), and whether it already covers the diffusion contacts was not checked. This part is therefore left out of the path metal. If it adds to the model, each switch reads about 1.34 ohm at tt against its 1.2 ohm budget.
+   The same extraction puts 0.76 ohm of each path (0.71 ohm with the fingers shorted) in the diffusion, licon, li and mcon of the switch stripes, mostly the licon cuts at 185 ohm each. Magic counts about 14 licon cuts in a stripe where the drawing has 36, so this part is high, and by the drawn count it comes to about 0.3 ohm a switch. The kit's model carries an internal series resistance (rdsw 103.65 ohm um at tt, about 0.12 ohm for 896 um), but the model is used with rdsmod = 0 and the switches carry no nrd or nrs, so it holds no contact resistance. This part is left out of the path metal. By the drawn count (36 licon cuts a stripe at 185 ohm, 36 drain and 37 source stripes) the contacts add about 0.28 ohm a switch, so each switch reads about 1.32 ohm at tt against its 1.2 ohm budget. It stands in ``signoff/pending`` and has not been simulated.
 
 Edge offset with the drawn filter
    The same wiring delays the phases at the switches, which the DAC's clock path does not copy. With clk_lo2 8 ps after clk_fs, the edge offset moved from -20 to -42 ps at tt and from -29 to -61 ps at ss_cold (``retime`` bench), against the -50 to 0 ps window. clk_lo2 now leads clk_fs by 18 ps at the pins, which moves every offset about 26 ps toward the boundaries.

@@ -52,15 +52,16 @@ rout2n on12 d2n sky130_fd_pr__res_generic_m3 w=35.16 l=2.2 $ as rout1p
 rout3n on34 d3n sky130_fd_pr__res_generic_m3 w=35.16 l=2.2 $ as rout1p
 rout4n on34 d4n sky130_fd_pr__res_generic_m3 w=35.16 l=2.2 $ as rout1p
 
-* plate straps on met5 from each switch's plate bar to its capacitor's near edge
-rplate1p s1p xa sky130_fd_pr__res_generic_m5 w=35.16 l=3.4 $ as drawn, to the via stack onto the met3 of plate a
-rplate1n s1n xb sky130_fd_pr__res_generic_m5 w=35.16 l=8.4 $ as drawn, into the met5 of plate b
-rplate3p s3p xb sky130_fd_pr__res_generic_m5 w=35.16 l=8.4 $ as rplate1n
-rplate3n s3n xa sky130_fd_pr__res_generic_m5 w=35.16 l=3.4 $ as rplate1p
-rplate2p s2p ya sky130_fd_pr__res_generic_m5 w=35.16 l=3.4 $ as rplate1p
-rplate2n s2n yb sky130_fd_pr__res_generic_m5 w=35.16 l=8.4 $ as rplate1n
-rplate4p s4p yb sky130_fd_pr__res_generic_m5 w=35.16 l=8.4 $ as rplate1n
-rplate4n s4n ya sky130_fd_pr__res_generic_m5 w=35.16 l=3.4 $ as rplate1p
+* plate straps: plate a's on met3 straight off the plate bar, plate b's on met5 at the
+* capacitor's near edge, with the plate bar's met4 and met5 run up to it
+rplate1p s1p xa sky130_fd_pr__res_generic_m3 w=35.16 l=1.0 $ as drawn, over the gate bar
+rplate1n s1n xb sky130_fd_pr__res_generic_m5 w=35.16 l=1.0 $ as drawn, at the near edge of plate b
+rplate3p s3p xb sky130_fd_pr__res_generic_m5 w=35.16 l=1.0 $ as rplate1n
+rplate3n s3n xa sky130_fd_pr__res_generic_m3 w=35.16 l=1.0 $ as rplate1p
+rplate2p s2p ya sky130_fd_pr__res_generic_m3 w=35.16 l=1.0 $ as rplate1p
+rplate2n s2n yb sky130_fd_pr__res_generic_m5 w=35.16 l=1.0 $ as rplate1n
+rplate4p s4p yb sky130_fd_pr__res_generic_m5 w=35.16 l=1.0 $ as rplate1n
+rplate4n s4n ya sky130_fd_pr__res_generic_m3 w=35.16 l=1.0 $ as rplate1p
 
 * each capacitor is two halves of opposite orientation, so its bottom-plate parasitic splits evenly
 xcapx1 xa xb sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=112 mult=112 $ 403 pf a capacitor sets the skirt against 25 ohm; 7 rows of 16 units a half

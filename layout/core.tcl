@@ -98,6 +98,59 @@ proc drop {x1 y1 x2 y2} {
     rect m2 $x1 $y1 $x2 $y2
     rect via1 $x1 $y1 $x2 $y2
 }
+
+# a via area drawn as blocks of at most n by n cuts. Magic's extresist joins
+# each via area at one node, so a wide sheet over one large via reads as if
+# it were fed at its centre. The blocks sit a little wider apart than the
+# cut spacing, because a GDS read merges cuts at that spacing into one area.
+set cut_rules {via3 {0.32 0.4 0.12} via4 {1.18 1.6 0.47}}
+
+proc cut_spans {x1 x2 rule n} {
+    lassign $rule size pitch gap
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    set block [expr {$size + ($n - 1) * $pitch}]
+    set count 0
+    set used 0.0
+    while 1 {
+        set next [expr {$count + 1}]
+        set full [expr {$next / $n}]
+        set rest [expr {$next % $n}]
+        set width [expr {$full * $block + ($full - 1) * $gap}]
+        if {$rest} {set width [expr {$width + ($full ? $gap : 0.0) + $size + ($rest - 1) * $pitch}]}
+        if {$width > $x2 - $x1 + 1e-6} break
+        set count $next
+        set used $width
+    }
+    if {$count < 1} {error "no cut fits in [expr {$x2 - $x1}] um"}
+    set x [expr {$x1 + round(($x2 - $x1 - $used) / 0.01) * 0.005}]
+    set spans {}
+    for {set i 0} {$i < $count} {incr i $n} {
+        set k [expr {min($n, $count - $i)}]
+        set right [expr {$x + $size + ($k - 1) * $pitch}]
+        lappend spans [list $x $right]
+        set x [expr {$right + $gap}]
+    }
+    return $spans
+}
+
+proc cut_blocks {layer x1 y1 x2 y2 {n 4}} {
+    global cut_rules
+    set rule [dict get $cut_rules $layer]
+    set result {}
+    foreach xs [cut_spans $x1 $x2 $rule $n] {
+        foreach ys [cut_spans $y1 $y2 $rule $n] {
+            lappend result [list [lindex $xs 0] [lindex $ys 0] [lindex $xs 1] [lindex $ys 1]]
+        }
+    }
+    return $result
+}
+
+proc via_array {layer x1 y1 x2 y2 {n 4}} {
+    foreach block [cut_blocks $layer $x1 $y1 $x2 $y2 $n] {
+        rect $layer {*}$block
+    }
+}
+
 foreach block {npath quad_gen} {
     if {[catch {source $root/layout/$block.tcl} err]} {
         puts stderr "core.tcl: $block: $err"

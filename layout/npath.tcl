@@ -41,6 +41,12 @@ proc ldrop {x1 y1 x2 y2} {
     drop [lx $x1] [ly $y1] [lx $x2] [ly $y2]
 }
 
+proc lvia {layer x1 y1 x2 y2 {n 4}} {
+    foreach block [cut_blocks $layer $x1 $y1 $x2 $y2 $n] {
+        lrect $layer {*}$block
+    }
+}
+
 # the stripes of parity `upper` join the bar over the half away from the
 # trunks; returns the stripes' span in row coordinates
 proc ldevice {type nf wf xc yc upper {split 0}} {
@@ -122,9 +128,9 @@ proc dummy {xs} {
     return [expr {$xs + $nf * $pitch + 0.29}]
 }
 
-# filter switch: plate bar on the half away from the trunks with its met5
-# strap to the capacitor, output bar on the near half with its met3 strap
-# into the trunks; returns the bar's edges
+# filter switch: plate bar on the half away from the trunks with its strap
+# to the capacitor, output bar on the near half with its met3 strap into the
+# trunks; returns the bar's edges
 proc filter_switch {x0 name plate} {
     global pitch switch_nf switch_finger edge band_edge
     set half [expr {$switch_finger / 2.0}]
@@ -133,10 +139,8 @@ proc filter_switch {x0 name plate} {
     set left [expr {$x0 - 0.3}]
     set right [expr {$xn + 0.3}]
 
-    # plate bar up to met5
-    lrect via3 [expr {$left + 0.2}] 0.4 [expr {$right - 0.2}] [expr {$half - 0.3}]
-    lrect m4 $left 0.2 $right $half
-    lrect via4 [expr {$left + 0.2}] 0.5 [expr {$right - 0.2}] [expr {$half - 0.4}]
+    # plate bar, met3 to met4
+    lvia via3 [expr {$left + 0.2}] 0.4 [expr {$right - 0.2}] [expr {$half - 0.3}] 2
     lpin s$name m4 $left 0.2 $right $half
     lpin d$name m3 $left -$half $right -0.2
 
@@ -144,16 +148,22 @@ proc filter_switch {x0 name plate} {
     lrect m3 $left -$half $right $band_edge
     lrect rm3 $left [expr {-$half - 1.3}] $right $band_edge
 
-    # plate strap, from just past the plate bar's vias
+    # plate strap. Plate a's runs on met3 straight off the bar into the
+    # plate's met3, with met4 on via3 beside it in the plate, and plate b's
+    # bar runs on met4 and met5 on via4 up to a short met5 strap at the plate.
     if {$plate eq "a"} {
-        lrect m5 $left 0.2 $right [expr {$edge - 2.0}]
-        lrect rm5 $left [expr {$half - 0.2}] $right [expr {$edge - 5.2}]
-        lrect via4 [expr {$left + 0.2}] [expr {$edge - 4.8}] [expr {$right - 0.2}] [expr {$edge - 2.3}]
-        lrect m4 $left [expr {$edge - 5.0}] $right [expr {$edge - 2.0}]
-        lrect via3 [expr {$left + 0.2}] [expr {$edge - 4.8}] [expr {$right - 0.2}] [expr {$edge - 2.2}]
+        set strap [expr {$half + 1.0}]
+        lrect m4 $left 0.2 $right $half
+        lrect m3 $left $half $right [expr {$edge - 5.0}]
+        lrect rm3 $left $half $right $strap
+        lrect m4 $left [expr {$strap + 0.3}] $right [expr {$edge - 2.0}]
+        lvia via3 [expr {$left + 0.2}] [expr {$strap + 0.38}] [expr {$right - 0.2}] [expr {$edge - 2.06}]
     } else {
+        set strap [expr {$edge - 1.2}]
+        lrect m4 $left 0.2 $right [expr {$strap - 0.12}]
+        lvia via4 [expr {$left + 0.2}] 0.32 [expr {$right - 0.2}] [expr {$strap - 0.12}] 2
         lrect m5 $left 0.2 $right [expr {$edge + 0.5}]
-        lrect rm5 $left [expr {$half - 0.2}] $right [expr {$edge - 0.2}]
+        lrect rm5 $left $strap $right [expr {$edge - 0.2}]
     }
     return [list $left $right]
 }
@@ -346,12 +356,12 @@ set pin_right [expr {$middle + 2.0}]
 foreach column [list $column_p12 $column_p34 $column_n12 $column_n34] {
     lassign $column x1 x2
     rect m3 $x1 $b1 $x2 $b2
-    rect via3 [expr {$x1 + 0.2}] [expr {$b1 + 0.2}] [expr {$x2 - 0.2}] [expr {$b2 - 0.2}]
+    via_array via3 [expr {$x1 + 0.2}] [expr {$b1 + 0.2}] [expr {$x2 - 0.2}] [expr {$b2 - 0.2}] 2
 }
 foreach column [list $column_n12 $column_n34] {
     lassign $column x1 x2
     rect m4 $x1 $b1 $x2 $b2
-    rect via4 [expr {$x1 + 0.2}] [expr {$b1 + 0.2}] [expr {$x2 - 0.2}] [expr {$b2 - 0.2}]
+    via_array via4 [expr {$x1 + 0.2}] [expr {$b1 + 0.2}] [expr {$x2 - 0.2}] [expr {$b2 - 0.2}] 2
 }
 rect m4 $p1 $b1 $p4 $b2
 rect rm4 $p2 $b1 $pin_left $b2

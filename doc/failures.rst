@@ -173,7 +173,7 @@ Path metal beyond the straps
 
    The same extraction puts 0.76 ohm of each path (0.71 ohm with the fingers shorted) in the diffusion, licon, li and mcon of the switch stripes, mostly the licon cuts at 185 ohm each. Magic counts about 14 licon cuts in a stripe where the drawing has 36, so this part is high, and by the drawn count it comes to about 0.3 ohm a switch. The kit's model carries an internal series resistance (rdsw 103.65 ohm um at tt, about 0.12 ohm for 896 um), and whether it already covers the diffusion contacts was not checked. This part is therefore left out of the path metal. If it adds to the model, each switch reads about 1.34 ohm at tt against its 1.2 ohm budget.
 
-   The drawing was then changed with the cuts and the output capacitance kept. Every large via area of the trunk columns, plate bars and plate a stack is drawn as blocks of at most 2 by 2 or 4 by 4 cuts, with gaps slightly wider than the cut spacing so that a GDS read keeps them apart (0.1% fewer via3 cuts). Magic's extresist joins each via area at one node, so a wide sheet over one large via read as if it were fed at its centre, and this change alone brought the figure to 0.188 ohm (scratch run /tmp/pm/scratch3). Plate a's strap now leaves the plate bar on met3, crosses the gate bar as a 1 um kit resistor and enters a met3 and met4 stack of the plate, so no via4, met5 or second via3 lies on its path. Plate b's bar runs on met4 and met5 with eight rows of via4 up to a 1 um met5 strap at the capacitor's edge. The schematic's plate straps follow. Met4 beside the lower part of each output bar was tried and dropped, because Magic read the path 0.6 mohm higher with it.
+   The drawing was then changed with the cuts and the output capacitance kept. Every large via area of the trunk columns, plate bars and plate a stack is drawn as blocks of at most 2 by 2 or 4 by 4 cuts, with gaps slightly wider than the cut spacing so that a GDS read keeps them apart (0.1% fewer via3 cuts). Magic's extresist joins each via area at one node, so a wide sheet over one large via read as if it were fed at its centre, and this change alone brought the figure to 0.188 ohm (scratch run /tmp/pm/scratch3). Plate a's strap now leaves the plate bar on met3, crosses the gate bar as a 1 um kit resistor and enters a met3 and met4 stack of the plate, so no via4, met5 or second via3 lies on its path. Plate b's bar runs on met4 and met5 with eight rows of via4 up to a 1 um met5 strap at the capacitor's edge, and its met3 goes on past the fingers under more via3. The schematic's plate straps follow. Met4 beside the lower part of each output bar was tried and dropped, because Magic read the path 0.6 mohm higher with it.
 
    ======================================================  ==========
    part of path 1, after the change                        ohm
@@ -183,12 +183,12 @@ Path metal beyond the straps
    switch 1p, source stripes, bars and plate bar           0.028
    plate a, from its strap to the capacitor edge           0.014
    plate b, from its strap to the capacitor edge           0.000
-   switch 1n, source stripes, bars and plate bar           0.034
+   switch 1n, source stripes, bars and plate bar           0.033
    switch 1n, drain stripes and bar                        0.030
-   outn trunk column, from the 1n strap to its strap       0.015
+   outn trunk column, from the 1n strap to its strap       0.014
    ======================================================  ==========
 
-   The path now holds 0.162 ohm beyond the straps (``make path_resistance``, extracted layout, run /tmp/pm/run3), and the straps 0.035 ohm at tt and 0.055 ohm at ss_hot (``npath`` bench, extracted, run /tmp/pm/run5), so the drawn path holds 0.197 ohm at tt against 0.2 with no hand correction. A scratch finite-difference solution of the outp column's corner, fed across the trunk resistor's full edge, gives 0.013 ohm against Magic's 0.011, so the earlier hand values for the corners are no longer used. Scaled as the straps scale, the path holds about 0.31 ohm at ss_hot, and the row does not hold there. The switches' stripes, bars and plate bars give 0.122 ohm of the total, about 0.025 ohm a side in the split stripes alone, which a scratch one-dimensional model of a stripe confirms. With via1 and met2 over the full finger height a side would read about 0.006 ohm, but that coupled 100 fF a switch more to the output. The extraction still puts 170 and 171 fF between the output and plate sides of switches 1p and 1n. The carrier reads -14.19 dBm and the supply 62.72 mW at tt (``system`` bench, npath extracted, run /tmp/pm/run4). The ``npath`` bench reads 1.042 and 1.949 ohm, 23.61 and 18.59 dB at 1 MHz and 23.84 and 18.87 dB at 2fc at tt and ss_hot (run /tmp/pm/run5).
+   The path now holds 0.160 ohm beyond the straps (``make path_resistance``, extracted layout, run /tmp/pm/run6), and the straps 0.035 ohm at tt and 0.055 ohm at ss_hot (``npath`` bench, extracted, run /tmp/pm/run8), so the drawn path holds 0.195 ohm at tt against 0.2 with no hand correction. A scratch finite-difference solution of the outp column's corner, fed across the trunk resistor's full edge, gives 0.013 ohm against Magic's 0.011, so the earlier hand values for the corners are no longer used. Scaled as the straps scale, the path holds about 0.30 ohm at ss_hot, and the row does not hold there. The switches' stripes, bars and plate bars give 0.121 ohm of the total, about 0.025 ohm a side in the split stripes alone, which a scratch one-dimensional model of a stripe confirms. With via1 and met2 over the full finger height a side would read about 0.006 ohm, but that coupled 100 fF a switch more to the output. The extraction still puts 170 and 171 fF between the output and plate sides of switches 1p and 1n. With the plate metal now over the gate bars, each switch-gate line carries 337 fF of wiring in the extraction, against 0.34 pF before. The carrier reads -14.19 dBm and the supply 62.73 mW at tt (``system`` bench, npath extracted, run /tmp/pm/run7). The ``npath`` bench reads 1.042 and 1.949 ohm, 23.61 and 18.59 dB at 1 MHz and 23.84 and 18.87 dB at 2fc at tt and ss_hot (run /tmp/pm/run8).
 
 Edge offset with the drawn filter
    The same wiring delays the phases at the switches, which the DAC's clock path does not copy. With clk_lo2 8 ps after clk_fs, the edge offset moved from -20 to -42 ps at tt and from -29 to -61 ps at ss_cold (``retime`` bench), against the -50 to 0 ps window. clk_lo2 now leads clk_fs by 18 ps at the pins, which moves every offset about 26 ps toward the boundaries.

@@ -150,16 +150,18 @@ proc filter_switch {x0 name plate} {
 
     # plate strap. Plate a's runs on met3 straight off the bar into the
     # plate's met3, with met4 on via3 beside it in the plate, and plate b's
-    # bar runs on met4 and met5 on via4 up to a short met5 strap at the plate.
+    # bar runs on met3, met4 and met5 up to a short met5 strap at the plate.
     if {$plate eq "a"} {
         set strap [expr {$half + 1.0}]
         lrect m4 $left 0.2 $right $half
         lrect m3 $left $half $right [expr {$edge - 5.0}]
         lrect rm3 $left $half $right $strap
-        lrect m4 $left [expr {$strap + 0.3}] $right [expr {$edge - 2.0}]
-        lvia via3 [expr {$left + 0.2}] [expr {$strap + 0.38}] [expr {$right - 0.2}] [expr {$edge - 2.06}]
+        lrect m4 $left [expr {$strap + 0.3}] $right [expr {$edge - 1.1}]
+        lvia via3 [expr {$left + 0.2}] [expr {$strap + 0.38}] [expr {$right - 0.2}] [expr {$edge - 1.16}]
     } else {
         set strap [expr {$edge - 1.2}]
+        lrect m3 $left $half $right [expr {$edge - 5.9}]
+        lvia via3 [expr {$left + 0.2}] [expr {$half - 0.18}] [expr {$right - 0.2}] [expr {$edge - 5.96}] 2
         lrect m4 $left 0.2 $right [expr {$strap - 0.12}]
         lvia via4 [expr {$left + 0.2}] 0.32 [expr {$right - 0.2}] [expr {$strap - 0.12}] 2
         lrect m5 $left 0.2 $right [expr {$edge + 0.5}]
@@ -361,7 +363,7 @@ foreach column [list $column_p12 $column_p34 $column_n12 $column_n34] {
 foreach column [list $column_n12 $column_n34] {
     lassign $column x1 x2
     rect m4 $x1 $b1 $x2 $b2
-    via_array via4 [expr {$x1 + 0.2}] [expr {$b1 + 0.2}] [expr {$x2 - 0.2}] [expr {$b2 - 0.2}] 2
+    via_array via4 [expr {$x1 + 0.2}] [expr {$b1 + 0.2}] [expr {$x2 - 0.2}] [expr {$b2 - 0.2}] 1
 }
 rect m4 $p1 $b1 $p4 $b2
 rect rm4 $p2 $b1 $pin_left $b2

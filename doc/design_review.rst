@@ -66,7 +66,7 @@ The plan was reviewed before design work (R1 to R9), the first transistor-level 
      - A capacitance-only extraction with merged devices hides the metal resistance of the filter paths.
      - medium
      - Every strap and trunk segment of each path is a kit metal resistor, drawn with its marker layer, so the schematic, LVS and the extracted netlist all carry it. The switches stand in two rows with both output trunks between them and the pins in the middle, which keeps every path short.
-     - ``npath_paths`` bench in ``signoff/core.toml`` on the extracted npath (project row ``path_metal``, at most 0.2 ohm at tt, ss_hot and ff_cold), and the ``npath`` bench's ``filter_path_metal`` row.
+     - ``npath_paths`` bench in ``signoff/core.toml`` on the extracted npath (project row ``path_metal``, at most 0.2 ohm at tt, ss_hot and ff_cold), and the ``npath`` bench's ``filter_path_metal`` row. Magic's resistance extraction of path 1 (``make path_resistance``, outside CI) measures what the straps leave out: 0.160 ohm at tt, so the drawn path holds 0.195 ohm at tt and about 0.30 ohm at ss_hot, which stands in ``signoff/pending`` (``path_metal_drawn``), as do the switches' diffusion contacts (``switch_contacts``).
    * - R12
      - Four separate filter capacitors pass a slow differential input, so the filter had pass bands at DC and 2fc as wide as the one at fc.
      - high

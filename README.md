@@ -13,15 +13,15 @@ bist-rf-dac is a 433.92 MHz direct-digital-to-RF transmitter IP for a sensor-nod
 
 ## Results
 
-All figures below come from one `signoff run` of each configuration in a clean clone under `.ci/run` (commit 5b4ba3f, on the 8-core machine of this landing; the run was stopped in its last check, the rfdac planted fault, after every row had been measured). npath is simulated from its extracted layout in every bench of `signoff/rfdac.toml` and `signoff/crossed.toml`: Magic's capacitance-only extraction, with parallel fingers and capacitor units merged into one instance each by `python/rfdac/merge.py`, and every strap and trunk segment a kit metal resistor. Magic extracts no capacitance under a metal resistor's marker, so the coupling of npath's stacked output trunks (0.27 pF, a hand estimate from their overlap) stands in at the top. quad_gen is drawn and passes DRC, LVS and extraction in `signoff/core.toml`, but its extracted netlist misses its phase rows at the slow corners, so the benches still simulate its schematic, with each phase run's 165 fF of body capacitance stood in at the top. The other blocks are schematics with junction areas and estimated wire loads, and the sequencer is its gate netlist (at transistor level in the short benches, as logic in the whole-circuit ones, whose supply power adds the sequencer's from a short transistor-level run). Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_cold (1.98 V, -40 C), with resistors and capacitors high at the slow corners and low at the fast one.
+All figures below come from one `signoff run` of each configuration in a clean clone under `.ci/run` (commit 9f79c8b, on the 8-core machine of this landing). npath is simulated from its extracted layout in every bench of `signoff/rfdac.toml` and `signoff/crossed.toml`: Magic's capacitance-only extraction, with parallel fingers and capacitor units merged into one instance each by `python/rfdac/merge.py`, and every strap and trunk segment a kit metal resistor. Magic extracts no capacitance under a metal resistor's marker, so the coupling of npath's stacked output trunks (0.27 pF, a hand estimate from their overlap) stands in at the top. quad_gen is drawn and passes DRC, LVS and extraction in `signoff/core.toml`, but its extracted netlist misses its phase rows at the slow corners, so the benches still simulate its schematic, with each phase run's 165 fF of body capacitance stood in at the top. The other blocks are schematics with junction areas and estimated wire loads, and the sequencer is its gate netlist (at transistor level in the short benches, as logic in the whole-circuit ones, whose supply power adds the sequencer's from a short transistor-level run). Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_cold (1.98 V, -40 C), with resistors and capacitors high at the slow corners and low at the fast one.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| carrier, full tone (dBm) | at least -15 at tt, -20 elsewhere | -14.44 | -16.39 | -16.26 | -12.82 |
-| rejection at fc - 50 MHz (dB) | at least 15 | 19.45 | 19.83 | 18.19 | 18.30 |
-| rejection at fc + 50 MHz (dB) | at least 15 | 18.86 | 20.39 | 17.89 | 17.94 |
-| supply power, full tone (mW) | at most 60 at tt | **63.24** |  |  |  |
-| detector error, half density (dB) | within 1.5 | 0.17 | 0.24 | 0.29 | 0.23 |
+| carrier, full tone (dBm) | at least -15 at tt, -20 elsewhere | -14.19 | -16.50 | -16.13 | -12.29 |
+| rejection at fc - 50 MHz (dB) | at least 15 | 19.54 | 19.86 | 18.13 | 18.93 |
+| rejection at fc + 50 MHz (dB) | at least 15 | 18.85 | 20.53 | 18.28 | 18.48 |
+| supply power, full tone (mW) | at most 60 at tt | **62.73** |  |  |  |
+| detector error, half density (dB) | within 1.5 | 0.23 | 0.18 | 0.31 | 0.40 |
 | start-up time (ns) | at most 2000 | 1014 | 1284 | 1124 | 917 |
 | reference current at 5 us (uA) | at least 1 | 20.3 | 15.2 | 15.1 | 26.9 |
 
@@ -29,27 +29,27 @@ The rows on the model (noise floor, SNDR and agreement) and on the logic (bench,
 
 | design figure | budget | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| DAC edge from the nearest phase boundary (ps) | -50 to 0 | -9.0 | -40.3 | -14.4 | -7.6 |
-| the same, retime bench (ps) | -50 to 0 | -9.5 | -39.2 | -11.3 | -10.6 |
+| DAC edge from the nearest phase boundary (ps) | -50 to 0 | -10.4 | -42.6 | -17.2 | -10.1 |
+| the same, retime bench (ps) | -50 to 0 | -11.7 | -42.5 | -16.3 | -11.6 |
 | output common mode (V) | at most 0.5 | 0.379 | 0.312 | 0.337 | 0.422 |
-| hand-over 12 at the conduction level (ps) | within 10 | -5.7 | +6.7 | +3.4 | -9.5 |
-| hand-over 23 at the conduction level (ps) | within 10 | -5.3 | +8.9 | +4.3 | -9.2 |
-| hand-over 34 at the conduction level (ps) | within 10 | -5.7 | +6.7 | +3.4 | -9.5 |
-| hand-over 41 at the conduction level (ps) | within 10 | -5.3 | +8.9 | +4.4 | -9.2 |
-| phase 1 width at the conduction level (ps) | 556.1 to 596.1 | 585.1 | 568.4 | 572.3 | 587.8 |
-| phase 2 width at the conduction level (ps) | 556.1 to 596.1 | 578.2 | 567.7 | 571.7 | 583.2 |
-| phase 3 width at the conduction level (ps) | 556.1 to 596.1 | 585.1 | 569.5 | 573.2 | 587.8 |
-| phase 4 width at the conduction level (ps) | 556.1 to 596.1 | 578.3 | 566.6 | 572.7 | 583.2 |
-| slowest phase edge, 20-80% (ps) | at most 50 at ss |  | 47.4 | **55.8** |  |
-| quad_gen with its stages (mW) | at most 24 at tt | **30.63** |  |  |  |
+| hand-over 12 at the conduction level (ps) | within 10 | +0.0 | +2.8 | +7.8 | -3.1 |
+| hand-over 23 at the conduction level (ps) | within 10 | +0.5 | +5.9 | +8.9 | -2.8 |
+| hand-over 34 at the conduction level (ps) | within 10 | +0.0 | +2.7 | +7.8 | -3.1 |
+| hand-over 41 at the conduction level (ps) | within 10 | +0.5 | +5.9 | +8.9 | -2.8 |
+| phase 1 width at the conduction level (ps) | 556.1 to 596.1 | 580.7 | 576.0 | 572.6 | 582.2 |
+| phase 2 width at the conduction level (ps) | 556.1 to 596.1 | 571.2 | 567.2 | 562.8 | 576.1 |
+| phase 3 width at the conduction level (ps) | 556.1 to 596.1 | 580.6 | 576.9 | 573.1 | 582.2 |
+| phase 4 width at the conduction level (ps) | 556.1 to 596.1 | 571.1 | 566.5 | 563.4 | 576.0 |
+| slowest phase edge, 20-80% (ps) | at most 50 at ss |  | 48.7 | **57.2** |  |
+| quad_gen with its stages (mW) | at most 24 at tt | **30.14** |  |  |  |
 | filter switch on-resistance (ohm) | 1.2 at tt, 2 at ss_hot | 1.04 |  | 1.95 |  |
-| filter transfer at 1 MHz below fc (dB) | at least 20 | 23.51 | 23.01 | **18.50** | 26.59 |
-| filter transfer at 2fc below fc (dB) | at least 20 | 23.75 | 23.27 | **18.79** | 26.40 |
-| metal of the worst filter path (ohm) | at most 0.2 | 0.042 | 0.038 | 0.066 | 0.026 |
+| filter transfer at 1 MHz below fc (dB) | at least 20 | 23.61 | 23.10 | **18.59** | 26.64 |
+| filter transfer at 2fc below fc (dB) | at least 20 | 23.84 | 23.36 | **18.87** | 26.45 |
+| metal of the worst filter path (ohm) | at most 0.2 | 0.035 | 0.031 | 0.055 | 0.022 |
 | DAC source unit headroom (mV) | at least 100 | 197 | 153 | 155 | 238 |
-| DAC cascode unit headroom (mV) | at least 100 | 433 | 328 | 342 | 534 |
-| retiming setup (ps) | at least 100 | 1506 | 1385 | 1396 | 830 |
-| retiming hold (ps) | at least 100 | 173 | 262 | 266 | 136 |
+| DAC cascode unit headroom (mV) | at least 100 | 432 | 329 | 345 | 533 |
+| retiming setup (ps) | at least 100 | 1501 | 1375 | 1381 | 829 |
+| retiming hold (ps) | at least 100 | 178 | 272 | 281 | 137 |
 | I R_L change over -40 to 125 C (%) | within 10 | -3.1 | -4.2 | -4.2 | -2.2 |
 | detector shift, 100 mV at fc (mV) | at least 3 | 5.3 | 7.2 | 5.5 | 4.6 |
 | detector law error (dB) | within 1 | -0.07 | -0.12 | -0.07 | -0.06 |
@@ -57,34 +57,34 @@ The rows on the model (noise floor, SNDR and agreement) and on the logic (bench,
 | detector input load (fF) | at most 500 | 105 | 96 | 89 | 118 |
 | gate-level sequencer mismatches | 0 | 0 | 0 | 0 | 0 |
 
-The metal of the worst filter path comes from the `npath` bench on the merged extraction, where every strap and trunk segment is a kit metal resistor.
+The metal of the worst filter path comes from the `npath` bench on the merged extraction, where every strap and trunk segment is a kit metal resistor. What the straps leave out was measured once outside CI by Magic's resistance extraction of path 1 (`make path_resistance`, extracted layout at the kit's typical sheets): 0.160 ohm more at tt, so the drawn path holds 0.195 ohm at tt and, scaled as the straps scale, about 0.30 ohm at ss_hot. That miss, and the switches' diffusion contacts, which neither the kit's device model nor the capacitance-only extraction carries (about 0.28 ohm a switch at tt by hand), stand in `signoff/pending`.
 
-Mismatch, six fixed-seed samples at each bench's typical and worst corner (same run). The DAC halves (`dac_mismatch`, tt and ss_cold) differ by -0.165 to +0.161% in current against the project's limit of 1%, and their current steps lie -1.9 to +2.7 ps apart against 5 ps. The rejection estimate of npath with ideal phases (`npath_mismatch`, tt and ff_cold) reads 17.91 to 19.03 dB against 15. On the `quad_gen` bench (tt and ff_cold) the hand-overs reach -12.43 ps and the ph3 width 604.18 ps, against -10 ps and 596.1 ps, so the hand-over and width rows under mismatch stand in `signoff/pending`.
+Mismatch, six fixed-seed samples at each bench's typical and worst corner (same run). The DAC halves (`dac_mismatch`, tt and ss_cold) differ by -0.18 to +0.14% in current against the project's limit of 1%, and their current steps lie -1.9 to +2.2 ps apart against 5 ps. The rejection estimate of npath with ideal phases (`npath_mismatch`, tt and ff_cold) reads 17.93 to 19.09 dB against 15. On the `quad_gen` bench (tt and ff_cold) the hand-overs lie within -6.17 and +3.93 ps and the widths within 559.0 and 595.2 ps, against 10 ps and 556.1 to 596.1 ps.
 
 The crossings in `signoff/crossed.toml`, on the same run (rejection and the filter rows run at ss_hot_low alone, the filter's worst case):
 
 | crossed row | limit | ss_hot_low | ff_hot_low | ss_cold_low | sf_cold | fs_cold | ff_cold_high |
 |---|---|---|---|---|---|---|---|
-| rejection at fc - 50 MHz (dB) | at least 15 | 16.49 |  |  |  |  |  |
-| rejection at fc + 50 MHz (dB) | at least 15 | 16.45 |  |  |  |  |  |
-| hand-over 12 (ps) | within 10 | -1.7 | -9.7 | +2.3 | +2.6 | +0.9 | -5.7 |
-| hand-over 23 (ps) | within 10 | -0.8 | -9.4 | +4.6 | +3.6 | +2.5 | -5.1 |
-| phase 1 width (ps) | 556.1 to 596.1 | 582.1 | 588.2 | 580.3 | 577.0 | 580.3 | 585.0 |
-| phase 2 width (ps) | 556.1 to 596.1 | 573.0 | 583.1 | 565.0 | 569.5 | 568.9 | 578.1 |
+| rejection at fc - 50 MHz (dB) | at least 15 | 16.54 |  |  |  |  |  |
+| rejection at fc + 50 MHz (dB) | at least 15 | 16.66 |  |  |  |  |  |
+| hand-over 12 (ps) | within 10 | +2.8 | -6.0 | -1.7 | +5.6 | -4.3 | +1.1 |
+| hand-over 23 (ps) | within 10 | +3.8 | -5.7 | +1.3 | +7.0 | -2.7 | +1.8 |
+| phase 1 width (ps) | 556.1 to 596.1 | 579.7 | 586.0 | 586.4 | 575.3 | 587.6 | 578.9 |
+| phase 2 width (ps) | 556.1 to 596.1 | 566.0 | 578.1 | 566.4 | 564.6 | 571.6 | 570.4 |
 | DAC source headroom (mV) | at least 100 | 137 | 198 | 141 | 143 | 221 | 255 |
-| DAC cascode headroom (mV) | at least 100 | 237 | 141 | 244 | 292 | 252 | 618 |
+| DAC cascode headroom (mV) | at least 100 | 246 | 141 | 246 | 291 | 249 | 617 |
 | DAC output common mode (V) | at most 0.5 | 0.341 | 0.416 | 0.320 | 0.300 | 0.407 | 0.417 |
-| filter switch on-resistance (ohm) | at most 2 | 1.94 |  |  |  |  |  |
-| filter transfer at 1 MHz below fc (dB) | at least 20 | 18.52 |  |  |  |  |  |
-| filter transfer at 2fc below fc (dB) | at least 20 | 18.85 |  |  |  |  |  |
+| filter switch on-resistance (ohm) | at most 2 | 1.95 |  |  |  |  |  |
+| filter transfer at 1 MHz below fc (dB) | at least 20 | **18.61** |  |  |  |  |  |
+| filter transfer at 2fc below fc (dB) | at least 20 | **18.91** |  |  |  |  |  |
 
 Figures in bold miss their budget, and each stands in `signoff/pending` with its reason. The hand-over is positive for a gap and negative for an overlap.
 
 ### CI cost
 
-The CPU time of `.ci/run` was not measured in full on this landing. The clean-clone run on 5b4ba3f, which made the figures above, was stopped during its last check (the planted fault of `signoff/rfdac.toml`) once every row had been measured, because two mismatch rows were missing from `signoff/pending`. In it the system bench finished at ff_cold about 11.5 minutes after the rfdac benches started on 8 cores, against a budget of about 14.7 minutes on this machine, where the first landed tt system run took 36.0 CPU-minutes against 11.0 where it landed. The last full measurement, 156.8 CPU-minutes for `.ci/run` (about 47.9 on that machine), was taken before npath was simulated extracted and before quad_gen was drawn. Since then `make` extracts and merges npath (about 2 CPU-minutes), the main configuration extracts npath again for its match (about 2), the core's DRC covers quad_gen as well (690 s of KLayout and Magic together for both cells), and the mismatch rows of quad_gen and npath add 24 short runs (about 6 CPU-minutes).
+The clean-clone run of `.ci/run` on 9f79c8b took 177.0 CPU-minutes (user plus system, printed at its end) on this machine. Here the first landed tt system run (commit c935d60) took 37.8 CPU-minutes against 11.0 where it landed, so the budget on this machine is 206 CPU-minutes for `.ci/run` and 15.5 for a bench's slowest corner, and the run comes to about 51.5 CPU-minutes on the machine where that run landed. The slowest bench corner, system at ff_cold, took 10.8 CPU-minutes in a single run on the idle machine, about 3.2 there. The same run beside other simulations took 17.9 CPU-minutes, and the landed run was measured beside other simulations as well, so both figures depend on the machine's load.
 
-npath is drawn by `layout/npath.tcl` and quad_gen by `layout/quad_gen.tcl`, both sourced by `layout/core.tcl` (plot in `doc/layout.png`), and `signoff/core.toml` passes DRC (Magic and KLayout), LVS and extraction on both (same run). npath takes 0.637 mm2 with 51.9 pF of extracted wiring, and its worst filter path holds 0.042, 0.066 and 0.026 ohm of metal at tt, ss_hot and ff_cold (`path_metal`, extracted). quad_gen takes 0.060 mm2 with 1.85 pF of wiring, and each of its 1.5 mm phase runs measures 23.2, 36.3 and 14.8 ohm there (`phase_line`, extracted). The two are separate cells, and the floorplan that joins them to the rest of the IP is not drawn.
+npath is drawn by `layout/npath.tcl` and quad_gen by `layout/quad_gen.tcl`, both sourced by `layout/core.tcl` (plot in `doc/layout.png`), and `signoff/core.toml` passes DRC (Magic and KLayout), LVS and extraction on both (same run). npath takes 0.637 mm2 with 51.1 pF of extracted wiring, and the straps of its worst filter path hold 0.035, 0.055 and 0.022 ohm of metal at tt, ss_hot and ff_cold (`path_metal`, extracted). quad_gen takes 0.060 mm2 with 1.82 pF of wiring, and each of its 1.5 mm phase runs measures 23.2, 36.3 and 14.8 ohm there (`phase_line`, extracted). The two are separate cells, and the floorplan that joins them to the rest of the IP is not drawn.
 
 ## Use
 
@@ -114,7 +114,7 @@ The top subcircuit `rfdac` in `design/rfdac.spice` connects the blocks.
 | outp, outn | output | RF output to the PA driver |
 | test | output | detector DC level |
 
-clk_lo2 must be phase-locked to clk_fs so that every clk_fs rising edge at the pins has a clk_lo2 edge, rising and falling in turn, 18 ps ahead of it. This skew puts the DAC edges 10 to 45 ps ahead of the phase boundaries over the corners, with the filter drawn and extracted. The benches apply it as the parameter `skew` (positive when clk_lo2 leads).
+clk_lo2 must be phase-locked to clk_fs so that every clk_fs rising edge at the pins has a clk_lo2 edge, rising and falling in turn, 18 ps ahead of it. This skew puts the DAC edges 10 to 43 ps ahead of the phase boundaries over the corners, with the filter drawn and extracted. The benches apply it as the parameter `skew` (positive when clk_lo2 leads).
 
 ## Layout of the repository
 
@@ -123,8 +123,8 @@ clk_lo2 must be phase-locked to clk_fs so that every clk_fs rising edge at the p
 | `design/` | one hand-written SPICE subcircuit a block, and the top `rfdac.spice` |
 | `rtl/` | the sequencer in SystemVerilog and its Yosys script |
 | `benches/` | ngspice decks, the scripts that run the whole-circuit benches and measure their waveforms, and the sequencer's co-simulation wrapper |
-| `layout/` | the Magic scripts that draw the core from the kit's device generators (`core.tcl` with one file for each block), and the script of its plot |
-| `python/rfdac/` | NTF design, the 1.5-bit modulator, bench inputs, spectrum measurements, the gate-netlist writer, the command-bench runner, the merger of extracted netlists |
+| `layout/` | the Magic scripts that draw the core from the kit's device generators (`core.tcl` with one file for each block), the script of its plot, and Magic's resistance extraction of one filter path (`make path_resistance`) |
+| `python/rfdac/` | NTF design, the 1.5-bit modulator, bench inputs, spectrum measurements, the gate-netlist writer, the command-bench runner, the merger of extracted netlists, the reduction of the path resistance network |
 | `tests/` | Python tests; `tests/cases/` holds the generated bench inputs, `tests/faults/` the planted faults |
 | `signoff/` | the sign-off configurations (`rfdac.toml` with the locked limits, `crossed.toml` for the crossed corners, `core.toml` for the drawn core), and the pending list |
 | `doc/` | the design review table, the design failures and the layout plot |

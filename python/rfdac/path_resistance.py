@@ -70,10 +70,10 @@ class Network:
         self.size = len(names)
         self.edges = [(self.index[a], self.index[b], value) for a, b, value in edges]
 
-    def laplacian(self, edges, fold=None):
+    def laplacian(self, fold=None):
         fold = np.arange(self.size) if fold is None else fold
         rows, cols, values = [], [], []
-        for i, j, value in edges:
+        for i, j, value in self.edges:
             i, j = fold[i], fold[j]
             if i == j:
                 continue
@@ -83,9 +83,9 @@ class Network:
             values += [g, g, -g, -g]
         return coo_matrix((values, (rows, cols)), shape=(self.size, self.size)).tocsr()
 
-    def resistance(self, edges, current, fold=None):
+    def resistance(self, current, fold=None):
         """Power over current squared for a unit current pattern."""
-        matrix = self.laplacian(edges, fold)
+        matrix = self.laplacian(fold)
         used = np.flatnonzero(np.abs(matrix).sum(axis=1).A1 > 0)
         ground = used[-1]
         keep = used[used != ground]
@@ -96,14 +96,14 @@ class Network:
             raise ValueError("the net's network is not connected")
         return power
 
-    def pair(self, edges, enter, leave):
+    def pair(self, enter, leave):
         """Shorted and even resistance between two weighted node groups."""
         current = np.zeros(self.size)
         for node, weight in enter.items():
             current[node] += weight
         for node, weight in leave.items():
             current[node] -= weight
-        even = self.resistance(edges, current)
+        even = self.resistance(current)
         fold = np.arange(self.size)
         for group in (enter, leave):
             first = min(group)
@@ -112,7 +112,7 @@ class Network:
         current = np.zeros(self.size)
         current[min(enter)] = 1.0
         current[min(leave)] = -1.0
-        shorted = self.resistance(edges, current, fold)
+        shorted = self.resistance(current, fold)
         return shorted, even
 
 
@@ -141,7 +141,7 @@ def path_figures(path):
             figures[net] = (0.0, 0.0)
         else:
             network = Network(inside)
-            figures[net] = network.pair(network.edges, *(weights(network, side) for side in sides))
+            figures[net] = network.pair(*(weights(network, side) for side in sides))
     return figures
 
 

@@ -138,7 +138,7 @@ Slow clock input on the drawn quad_gen at the slow corners
    The clock input's resistor-loaded and AC-coupled nodes carry 8 to 16 fF of wiring each on the extracted netlist, which the schematic lacks. At ss_hot the input's duty cycle drifts and the phases rise late (widths 531.6 to 571.8 ps, hand-overs +19.0 to +25.1 ps); at ss_cold its sense inverters no longer reach full swing on time and the widths run from 504 to 705 ps. The delay from the pin to the phase boundaries grows by about 330 ps at tt, which the DAC's clock replica, still a schematic, does not follow. Both stand in ``signoff/pending``; halving that wiring in a trial on the netlist did not bring ss_hot within its rows, so the clock input needs more bandwidth or a drawing with far shorter sense nodes.
 
 Sizes for the drawn quad_gen's extraction
-   Two further rounds of trials, run on branches and not applied, tried to bring the extracted quad_gen within its phase rows (trial copy of ``signoff/rfdac.toml`` with quad_gen extracted and merged, run body stood in). The first sped up the clock input for its drawn wiring (both pairs at 300 uA from 15 um tails into loads of about 3.1 and 3.8 kohm, 2/4 um sense inverters, the sense tracks 2 um apart with vm between them). The clock input alone then held its rows, but every phase still rose late, by up to +11.1 ps of hand-over at tt, +41.3 ps at ss_cold and +29.5 ps at ss_hot. With the wiring of the clock input and the clock pair removed from the netlist the gap stayed at +14 to +24 ps at ss_hot and +26 to +39 ps at ss_cold, so it lies in the divider, the polarity buffers and the drivers.
+   Two further rounds of trials, run on branches and not applied, tried to bring the extracted quad_gen within its phase rows (trial copy of ``signoff/rfdac.toml`` with quad_gen extracted and merged, run body stood in). The first round's run folders are gone. The second round's figures come from runs /tmp/qx2/run5 (``quad_gen``, extracted), run10 (``retime``, extracted), run11 and run12 (schematic), run13 (mismatch, schematic) and run14 (crossings, schematic). The first sped up the clock input for its drawn wiring (both pairs at 300 uA from 15 um tails into loads of about 3.1 and 3.8 kohm, 2/4 um sense inverters, the sense tracks 2 um apart with vm between them). The clock input alone then held its rows, but every phase still rose late, by up to +11.1 ps of hand-over at tt, +41.3 ps at ss_cold and +29.5 ps at ss_hot. With the wiring of the clock input and the clock pair removed from the netlist the gap stayed at +14 to +24 ps at ss_hot and +26 to +39 ps at ss_cold, so it lies in the divider, the polarity buffers and the drivers.
 
    The second round, on the hand-over resize, traced most of that gap to the latches' held nodes (14 fF each, half of it coupling to the clock and divider tracks), then to the divider outputs and buses. The polarity buffers' low threshold turns the slow divider edges into a gap, and the 0.42 um keepers at l = 0.3 let the held nodes follow every kick of their couplings. Polarity buffers of 2.4/6 um, pass gates of 3/4.5 um, keepers of 1/0.15 um, a pull-up gate resistor of about 9 squares and a 90 um starving device met every phase row on the extraction at the four corners (hand-overs -6.1 to +1.2 ps, widths 561.8 to 594.1 ps), and the DAC's clock copy, given the same sizes and lumped capacitors for the drawn wiring of the copied path, held the ``retime`` rows with quad_gen extracted (edge offsets -14.3 ps at tt, -21.9 ps at ss_hot, -44.2 ps at ss_cold and -6.9 ps at ff_cold, hold at least 138 ps). The same sizes broke the rows that hold today on the schematic. The crossed corners read hand-overs down to -23.7 ps (ff_hot_low) and ph1 widths up to 606.1 ps, because the 9-square resistor then set much of the centring, and the six mismatch samples reached -12.52 ps at tt. At one ff_cold sample the operating point did not solve within the bench's time-out, since the stronger cross-coupled keepers give the divider several dc solutions. With the copy's capacitors, the schematic quad_gen put the DAC edges 275.7 ps after the boundaries at tt, so the switch to the extracted quad_gen must be made in one step with the copy. None of this is applied. The crossings and the mismatch samples would have to be run on the extracted quad_gen, and the divider would need a defined start-up state first.
 

@@ -153,7 +153,7 @@ Driver stripes loading the switch gates
 Supply and phase edges with the drawn filter
    With npath simulated from its merged extraction, the whole circuit took 64.19 mW at tt against 60 mW (``system`` bench, before the driver stripes were cut), where the schematic had read 59.54 mW. The drawn wiring on each switch-gate line and on each first-stage output (0.45 and 0.20 pF before the driver stripes were cut, 0.34 and 0.16 pF after) adds about 4 mW of gate drive, and it slows the switch-gate edges, so the slowest one reads 55.76 ps at ss_hot against 50 ps. The two rows pull against each other: a stronger last stage would restore the edge but take more power. The rows stand in ``signoff/pending``.
 
-   A split of the supply at tt, from scratch copies of the ``quad_gen`` and ``dac`` benches with an ammeter on each group of blocks (npath extracted), gave 26.6 mW in the DAC's current, 4.0 mW in its four switch drivers, 1.2 mW in its clock input and 0.3 mW in its retiming logic; in quad_gen 1.3 mW in the clock input, 0.4 mW in the divider and polarity buffers, 4.3 mW in the NAND gates and light stages and 24.7 mW in the npath stages with the switch gates; the bias, detector and sequencer take 0.7 mW together. A fourth attempt scaled the npath stages' finger widths in a copy of the merged extraction, with the drawn wiring left as it was (``quad_gen`` bench). The last stage at 0.75 times gave 28.51 mW at tt (30.65 before), but a 68.5 ps edge at ss_hot and hand-overs of -13.1 ps at ff_cold; both stages at 0.6 times gave 27.22 mW, 83.0 ps and -16.9 ps; the first stage alone at 0.7 times gave 29.71 mW and 59.2 ps. The switch gates and their wiring take most of the stages' power, so no driver size brings the supply within 60 mW without losing the edge and hand-over rows. A stronger pull-down in the last stage (1.25 times) brought the ss_hot edge only to 53.1 ps and opened gaps of +14 to +16 ps at both slow corners.
+   A split of the supply at tt, from scratch copies of the ``quad_gen`` and ``dac`` benches with an ammeter on each group of blocks (npath extracted), gave 26.6 mW in the DAC's current, 4.0 mW in its four switch drivers, 1.2 mW in its clock input and 0.3 mW in its retiming logic; in quad_gen 1.3 mW in the clock input, 0.4 mW in the divider and polarity buffers, 4.3 mW in the NAND gates and light stages and 24.7 mW in the npath stages with the switch gates; the bias, detector and sequencer take 0.7 mW together. A fourth attempt scaled the npath stages' finger widths in a copy of the merged extraction, with the drawn wiring left as it was (``quad_gen`` bench). The last stage at 0.75 times gave 28.51 mW at tt (30.65 before), but a 68.5 ps edge at ss_hot and hand-overs of -13.1 ps at ff_cold; both stages at 0.6 times gave 27.22 mW, 83.0 ps and -16.9 ps; the first stage alone at 0.7 times gave 29.71 mW and 59.2 ps. The switch gates and their wiring take most of the stages' power, so no driver size brings the supply within 60 mW without losing the edge and hand-over rows. A stronger pull-down in the last stage (1.25 times) brought the ss_hot edge only to 53.1 ps and opened gaps of +14 to +16 ps at both slow corners. The whole last stage 1.25 times larger, pull-up and pull-down alike, in a copy of the merged extraction with the schematic following and the drawn wiring as it was (``quad_gen`` bench, scratch runs /tmp/pe), brought the ss_hot edge to 51.25 ps, still above 50, with hand-overs of +11.0 ps at ss_hot and 32.28 mW at tt (tt, ss_cold and ff_cold met their phase rows), so it was not kept. These are the three attempts on the edge row: the driver stripes cut, the stronger pull-down and the larger last stage.
 
 Output node capacitance with the drawn filter
    A scratch AC deck at tt (clocks and codes static, all four phases low, npath from its merged extraction, the other blocks schematic) gave 6.18 pF on each output at fc: the 1 pF load, 0.16 pF of wiring and load resistor, 1.09 pF from the DAC halves (0.27 pF of it the cascode drains, seen through the on switch, and 0.20 pF the switch drains), 3.29 pF from npath, 0.11 pF from the detector and 0.54 pF from the trunks' 0.27 pF coupling, which a differential signal sees twice. Of npath's share, 0.61 pF was switch junction, 1.37 pF the switches' own overlap and 1.08 pF the coupling of each switch's output stripes to its plate stripes (271 fF a switch), which counts in every switch that is off. Each switch stripe ran on met1 and met2 over the full finger height beside the stripes of the other net. The switches now keep each stripe's via1 and met2 under its own met3 bar, as the driver stripes do, which cuts that coupling to 171 fF a switch. The carrier at tt moved from -14.44 to -14.27 dBm (``system`` bench, npath extracted), with the supply at 63.20 mW. The met1 that now carries half of each stripe's current to its vias adds, by a hand estimate from the met1 sheet, about 0.012 ohm to each path at tt, which the capacitance-only extraction does not show.
@@ -194,6 +194,11 @@ Path metal beyond the straps
    ======================================================  ==========
 
    The path now holds 0.160 ohm beyond the straps (``make path_resistance``, extracted layout, run /tmp/pm/run6), and the straps 0.035 ohm at tt and 0.055 ohm at ss_hot (``npath`` bench, extracted, run /tmp/pm/run8), so the drawn path holds 0.195 ohm at tt against 0.2 with no hand correction. A scratch finite-difference solution of the outp column's corner, fed across the trunk resistor's full edge, gives 0.013 ohm against Magic's 0.011, so the earlier hand values for the corners are no longer used. Scaled as the straps scale, the path holds about 0.30 ohm at ss_hot, and the row does not hold there. The switches' stripes, bars and plate bars give 0.121 ohm of the total, about 0.025 ohm a side in the split stripes alone, which a scratch one-dimensional model of a stripe confirms. With via1 and met2 over the full finger height a side would read about 0.006 ohm, but that coupled 100 fF a switch more to the output. The extraction still puts 170 and 171 fF between the output and plate sides of switches 1p and 1n. With the plate metal now over the gate bars, each switch-gate line carries 337 fF of wiring in the extraction, against 0.34 pF before. The carrier reads -14.19 dBm and the supply 62.73 mW at tt (``system`` bench, npath extracted, run /tmp/pm/run7). The ``npath`` bench reads 1.042 and 1.949 ohm, 23.61 and 18.59 dB at 1 MHz and 23.84 and 18.87 dB at 2fc at tt and ss_hot (run /tmp/pm/run8).
+
+   Two more drawings of the switches were tried on a branch and not applied (``make path_resistance`` and the ``npath`` and ``quad_gen`` benches on the merged extraction, scratch runs /tmp/sw). With via1 and met2 over the full finger height of every switch stripe, as before the split, the path read 0.123 ohm beyond the straps at tt, so about 0.158 ohm with the straps and about 0.25 ohm at ss_hot, scaled as the straps scale. Only 0.037 ohm went, because the gencell's met1 already runs over each whole stripe, and each side of a switch still read about 0.02 ohm in its stripes and bars; the earlier drawing of this kind had coupled 100 fF more of each switch's output side to its plate. With 144 fingers of 6.22 um in place of 72 of 12.45 um (split stripes kept, straps and trunks redrawn, schematic following), the path read 0.108 ohm beyond the straps at tt, but the longer rows lengthened the outn trunks and the straps rose to 0.050 ohm at tt and 0.078 ohm at ss_hot (``npath`` bench), so the path holds about 0.158 ohm at tt and 0.25 ohm at ss_hot. The gate lines carried 409 fF of wiring against 337 fF, the ``quad_gen`` bench read 30.46 mW at tt and a 58.09 ps edge at ss_hot (30.14 and 57.17 before), and the filter transfer at ss_hot 18.52 and 18.81 dB (18.59 and 18.87 before). With the split stripes of 12.45 um the row therefore has three attempts: the via blocks and short plate straps (applied), full-height stripes and shorter fingers. Meeting it at ss_hot needs about half the drawn metal, which these switches, 896 um wide in one row of four a half, do not leave.
+
+Switch contacts outside the device model
+   The switches' licon cuts were then simulated once, outside CI, in a scratch copy of the merged npath extraction with 0.143 ohm in series with each switch's drain and 0.139 ohm with its source: the drawn count of 36 cuts a stripe at Magic's 185 ohm, over 36 drain and 37 source stripes, held at that value at every corner (scratch runs /tmp/sc). The ``npath`` bench read 1.322 ohm at tt and 2.229 ohm at ss_hot (1.042 and 1.949 without), so both switch rows miss, and the transfer below fc 21.88 and 22.08 dB at tt and 17.70 and 17.95 dB at ss_hot (23.61, 23.84, 18.59 and 18.87 without). The ``rejection`` bench at ss_hot read 17.59 and 17.57 dB (18.13 and 18.28 without), and the ``system`` bench at tt -14.15 dBm and 62.74 mW, so the locked rows still hold there. The kit's own schematic symbols give each device nrd = nrs = 0.29/W, which with the model's rsh of 1 ohm adds under 0.001 ohm to these switches, so the kit adds no contact resistance beyond the model; whether its fitted rdsw already holds the contacts of the devices it was fitted on is not known here, so the contacts are not added to the design. A switch that meets its rows with them needs about 25% more width, which is the trade recorded in Filter transfer at ss_hot: 1050 and 1344 um switches, the wider one with 1.5 times the npath stages at 38.6 mW of quad_gen power against 24.
 
 Edge offset with the drawn filter
    The same wiring delays the phases at the switches, which the DAC's clock path does not copy. With clk_lo2 8 ps after clk_fs, the edge offset moved from -20 to -42 ps at tt and from -29 to -61 ps at ss_cold (``retime`` bench), against the -50 to 0 ps window. clk_lo2 now leads clk_fs by 18 ps at the pins, which moves every offset about 26 ps toward the boundaries.

@@ -13,7 +13,7 @@ bist-rf-dac is a 433.92 MHz direct-digital-to-RF transmitter IP for a sensor-nod
 
 ## Results
 
-All figures below come from one `signoff run` of each configuration in a clean clone under `.ci/run` (commit 222dcbf, on the 8-core machine of this landing; an earlier run on 9f79c8b, with the same design, gave the same figures). npath is simulated from its extracted layout in every bench of `signoff/rfdac.toml` and `signoff/crossed.toml`: Magic's capacitance-only extraction, with parallel fingers and capacitor units merged into one instance each by `python/rfdac/merge.py`, and every strap and trunk segment a kit metal resistor. Magic extracts no capacitance under a metal resistor's marker, so the coupling of npath's stacked output trunks (0.27 pF, a hand estimate from their overlap) stands in at the top. quad_gen is drawn and passes DRC, LVS and extraction in `signoff/core.toml`, but its extracted netlist misses its phase rows at the slow corners, so the benches still simulate its schematic, with each phase run's 165 fF of body capacitance stood in at the top. The other blocks are schematics with junction areas and estimated wire loads, and the sequencer is its gate netlist (at transistor level in the short benches, as logic in the whole-circuit ones, whose supply power adds the sequencer's from a short transistor-level run). Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_cold (1.98 V, -40 C), with resistors and capacitors high at the slow corners and low at the fast one.
+All figures below come from one `signoff run` of each configuration in a clean clone under `.ci/run` (commit 3b41748, on the 8-core machine of this landing; earlier runs on 9f79c8b and 222dcbf, with the same design, gave the same figures). npath is simulated from its extracted layout in every bench of `signoff/rfdac.toml` and `signoff/crossed.toml`: Magic's capacitance-only extraction, with parallel fingers and capacitor units merged into one instance each by `python/rfdac/merge.py`, and every strap and trunk segment a kit metal resistor. Magic extracts no capacitance under a metal resistor's marker, so the coupling of npath's stacked output trunks (0.27 pF, a hand estimate from their overlap) stands in at the top. quad_gen is drawn and passes DRC, LVS and extraction in `signoff/core.toml`, but its extracted netlist misses its phase rows at the slow corners, so the benches still simulate its schematic, with each phase run's 165 fF of body capacitance stood in at the top. The other blocks are schematics with junction areas and estimated wire loads, and the sequencer is its gate netlist (at transistor level in the short benches, as logic in the whole-circuit ones, whose supply power adds the sequencer's from a short transistor-level run). Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_cold (1.98 V, -40 C), with resistors and capacitors high at the slow corners and low at the fast one.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -82,7 +82,7 @@ Figures in bold miss their budget, and each stands in `signoff/pending` with its
 
 ### CI cost
 
-The clean-clone run of `.ci/run` on 222dcbf took 184.7 CPU-minutes (user plus system, printed at its end) on this machine, and the one on 9f79c8b 177.0. Here the first landed tt system run (commit c935d60) took 37.8 CPU-minutes against 11.0 where it landed, so the budget on this machine is 206 CPU-minutes for `.ci/run` and 15.5 for a bench's slowest corner, and the run comes to about 53.7 CPU-minutes on the machine where that run landed. The slowest bench corner, system at ff_cold, took 10.8 CPU-minutes in a single run on the idle machine, about 3.2 there. The same run beside other simulations took 17.9 CPU-minutes, and the landed run was measured beside other simulations as well, so both figures depend on the machine's load.
+The clean-clone run of `.ci/run` on 3b41748 took 204.1 CPU-minutes (user plus system, printed at its end) on this machine, against 184.7 on 222dcbf and 177.0 on 9f79c8b with the same design, so the machine's speed varies between runs. Right after the 3b41748 run, the first landed tt system run (commit c935d60) took 39.9 CPU-minutes here, against 11.0 where it landed (37.8 when first measured). That puts the budget on this machine at 218 CPU-minutes for `.ci/run` and 16.3 for a bench's slowest corner, and the run comes to about 56.3 CPU-minutes on the machine where that run landed. The slowest bench corner, system at ff_cold, took 14.9 CPU-minutes in the same hour, run beside the landed tt run on an otherwise idle machine. That is about 4.1 there. An earlier single run on the idle machine took 10.8 CPU-minutes.
 
 npath is drawn by `layout/npath.tcl` and quad_gen by `layout/quad_gen.tcl`, both sourced by `layout/core.tcl` (plot in `doc/layout.png`), and `signoff/core.toml` passes DRC (Magic and KLayout), LVS and extraction on both (same run). npath takes 0.637 mm2 with 51.1 pF of extracted wiring, and the straps of its worst filter path hold 0.035, 0.055 and 0.022 ohm of metal at tt, ss_hot and ff_cold (`path_metal`, extracted). quad_gen takes 0.060 mm2 with 1.82 pF of wiring, and each of its 1.5 mm phase runs measures 23.2, 36.3 and 14.8 ohm there (`phase_line`, extracted). The two are separate cells, and the floorplan that joins them to the rest of the IP is not drawn.
 

@@ -57,7 +57,7 @@ The rows on the model (noise floor, SNDR and agreement) and on the logic (bench,
 | detector input load (fF) | at most 500 | 105 | 96 | 89 | 118 |
 | gate-level sequencer mismatches | 0 | 0 | 0 | 0 | 0 |
 
-The metal of the worst filter path comes from the `npath` bench on the merged extraction, where every strap and trunk segment is a kit metal resistor. What the straps leave out was measured once outside CI by Magic's resistance extraction of path 1 (`make path_resistance`, extracted layout at the kit's typical sheets): 0.160 ohm more at tt, so the drawn path holds 0.195 ohm at tt and, scaled as the straps scale, about 0.30 ohm at ss_hot. Two redrawings of the switches (full-height stripes, and 144 shorter fingers) brought it only to about 0.158 ohm at tt and 0.25 ohm at ss_hot, on a branch. That miss, and the switches' diffusion contacts, which neither the kit's device model nor the capacitance-only extraction carries, stand in `signoff/pending`. With the drawn contacts added in a scratch copy of the merged extraction (about 0.28 ohm a switch), the switch reads 1.32 ohm at tt and 2.23 ohm at ss_hot, and the rejection at ss_hot 17.59 and 17.57 dB (scratch runs outside CI; Design failures, "Switch contacts outside the device model").
+The metal of the worst filter path comes from the `npath` bench on the merged extraction, where every strap and trunk segment is a kit metal resistor. What the straps leave out was measured once outside CI by Magic's resistance extraction of path 1 (`make path_resistance`, extracted layout at the kit's typical sheets): 0.160 ohm more at tt, so the drawn path holds 0.195 ohm at tt and, scaled as the straps scale, about 0.30 ohm at ss_hot. Two redrawings of the switches (full-height stripes, and 144 shorter fingers) brought it only to about 0.158 ohm at tt and 0.25 ohm at ss_hot, on a branch (the same resistance extraction and the `npath` bench on each trial's extracted layout, scratch runs outside CI; Design failures, "Path metal beyond the straps"). That miss, and the switches' diffusion contacts, which neither the kit's device model nor the capacitance-only extraction carries, stand in `signoff/pending`. With the drawn contacts added in a scratch copy of the merged extraction (about 0.28 ohm a switch), the switch reads 1.32 ohm at tt and 2.23 ohm at ss_hot, and the rejection at ss_hot 17.59 and 17.57 dB (scratch runs outside CI; Design failures, "Switch contacts outside the device model").
 
 Mismatch, six fixed-seed samples at each bench's typical and worst corner (same run). The DAC halves (`dac_mismatch`, tt and ss_cold) differ by -0.18 to +0.14% in current against the project's limit of 1%, and their current steps lie -1.9 to +2.2 ps apart against 5 ps. The rejection estimate of npath with ideal phases (`npath_mismatch`, tt and ff_cold) reads 17.93 to 19.09 dB against 15. On the `quad_gen` bench (tt and ff_cold) the hand-overs lie within -6.17 and +3.93 ps and the widths within 559.0 and 595.2 ps, against 10 ps and 556.1 to 596.1 ps.
 

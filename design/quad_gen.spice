@@ -54,12 +54,12 @@ xsa sa fa vdd vss quad_gen_inv wn=1.5 wp=3 $ smaller ones are too slow at ss_col
 xsb sb fb vdd vss quad_gen_inv wn=1.5 wp=3 $ same as xsa
 
 * equal chains to the clock pair
-xa2 fa ga vdd vss quad_gen_inv wn=2.5 wp=5 $ fan-out about 2 each way
-xa3 ga ckb vdd vss quad_gen_inv wn=4 wp=12 $ four latch gates and half the cross pair
-xb2 fb gb vdd vss quad_gen_inv wn=2.5 wp=5 $ as xa2
-xb3 gb ck vdd vss quad_gen_inv wn=4 wp=12 $ as xa3
-xca ck ckb vdd vss quad_gen_inv wn=0.6 wp=1.2 $ small cross pair pulls ck and ckb into step
-xcb ckb ck vdd vss quad_gen_inv wn=0.6 wp=1.2 $ same
+xa2 fa ga vdd vss quad_gen_inv wn=4 wp=8 $ fan-out about 3 each way
+xa3 ga ckb vdd vss quad_gen_inv wn=12 wp=36 $ the divider's and the register's gates, and half the cross pair
+xb2 fb gb vdd vss quad_gen_inv wn=4 wp=8 $ as xa2
+xb3 gb ck vdd vss quad_gen_inv wn=12 wp=36 $ as xa3
+xca ck ckb vdd vss quad_gen_inv wn=1.8 wp=3.6 $ cross pair pulls ck and ckb into step, scaled with xa3
+xcb ckb ck vdd vss quad_gen_inv wn=1.8 wp=3.6 $ same
 .ends
 
 * input a sits at the top of the stack and triggers every rise
@@ -106,10 +106,46 @@ rseg3 m2 m3 sky130_fd_pr__res_generic_m3 w=3 l=375
 rseg4 m3 far sky130_fd_pr__res_generic_m3 w=3 l=375
 .ends
 
-.subckt quad_gen vdd vss clk_lo2 ph1 ph2 ph3 ph4
+* holding latch of the dac register, transparent while clk is high; lighter than the
+* divider latch, since it drives one latch input and no bus
+.subckt quad_gen_hold d db clk clkb q qb vdd vss
+xtn1 d clk x vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ overdrives the keeper
+xtp1 d clkb x vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same
+xtn2 db clk xb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same
+xtp2 db clkb xb vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same
+xkn1 xb x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper, as in the divider latch
+xkp1 xb x vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same
+xkn2 x xb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same
+xkp2 x xb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same
+xoq xb q vdd vss quad_gen_inv wn=2 wp=4 $ as the divider latch, so the select sees the same drive
+xoqb x qb vdd vss quad_gen_inv wn=2 wp=4 $ same
+.ends
 
-* clock input
+* select of the dac register: the divider latch with a second input pair, so that it passes
+* da while clk is high and db while clk is low, and its output moves as a divider output does
+.subckt quad_gen_select da dab db dbb clk clkb q qb vdd vss
+xtn1 da clk x vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the divider latch
+xtp1 da clkb x vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same
+xtn2 dab clk xb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same
+xtp2 dab clkb xb vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same
+xtn3 db clkb x vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the other phase's pair, same size
+xtp3 db clk x vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same
+xtn4 dbb clkb xb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same
+xtp4 dbb clk xb vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same
+xkn1 xb x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as the divider latch
+xkp1 xb x vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same
+xkn2 x xb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same
+xkp2 x xb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same
+xoq xb q vdd vss quad_gen_inv wn=2 wp=4 $ as the divider latch, drives a polarity buffer
+xoqb x qb vdd vss quad_gen_inv wn=2 wp=4 $ same
+.ends
+
+.subckt quad_gen vdd vss clk_lo2 clk_fs ph1 ph2 ph3 ph4 ckf ckfb code_a code_ab code_b code_bb
++ dac_a dac_ab dac_b dac_bb
+
+* clock inputs: clk_lo2 for the divider and the dac register, clk_fs for the dac's capture
 xin clk_lo2 ck ckb vdd vss quad_gen_input
+xinf clk_fs ckf ckfb vdd vss quad_gen_input
 
 * divider, i moves after the rising edge and q after the falling edge
 xm ib i ckb ck q qb vdd vss quad_gen_latch
@@ -137,4 +173,41 @@ xr1 s1 ph1 vss quad_gen_run
 xr2 s2 ph2 vss quad_gen_run
 xr3 s3 ph3 vss quad_gen_run
 xr4 s4 ph4 vss quad_gen_run
+
+* dac register on the divider's own clock. Each code rail has a flip-flop that takes it on
+* the rising ck edge and one that takes it on the falling edge, and a select that passes
+* the rising one's output while ck is high and the falling one's while ck is low. The codes
+* change once in three half periods of ck, half way between two ck edges, so the register's
+* output moves on the first ck edge after each change, as a divider output does, and its
+* path from there to the dac switch stages copies the phase path gate for gate.
+xmra code_a code_ab ckb ck mra mrab vdd vss quad_gen_hold
+xsra mra mrab ck ckb rise_a rise_ab vdd vss quad_gen_hold
+xmfa code_a code_ab ck ckb mfa mfab vdd vss quad_gen_hold
+xsfa mfa mfab ckb ck fall_a fall_ab vdd vss quad_gen_hold
+xea rise_a rise_ab fall_a fall_ab ck ckb ea eab vdd vss quad_gen_select
+xmrb code_b code_bb ckb ck mrb mrbb vdd vss quad_gen_hold
+xsrb mrb mrbb ck ckb rise_b rise_bb vdd vss quad_gen_hold
+xmfb code_b code_bb ck ckb mfb mfbb vdd vss quad_gen_hold
+xsfb mfb mfbb ckb ck fall_b fall_bb vdd vss quad_gen_hold
+xeb rise_b rise_bb fall_b fall_bb ck ckb eb ebb vdd vss quad_gen_select
+
+* polarity buffers as the divider's, each loaded by a spare gate input as the second phase gate
+xbea eab eabuf vdd vss quad_gen_inv wn=3.6 wp=6 $ as xbi
+xbeab ea eabbuf vdd vss quad_gen_inv wn=3.6 wp=6 $ same
+xbeb ebb ebbuf vdd vss quad_gen_inv wn=3.6 wp=6 $ same
+xbebb eb ebbbuf vdd vss quad_gen_inv wn=3.6 wp=6 $ same
+xsea eabuf sparea vdd vss quad_gen_inv wn=7.8 wp=7.4 $ a phase gate input's devices
+xseab eabbuf spareab vdd vss quad_gen_inv wn=7.8 wp=7.4 $ same
+xseb ebbuf spareb vdd vss quad_gen_inv wn=7.8 wp=7.4 $ same
+xsebb ebbbuf sparebb vdd vss quad_gen_inv wn=7.8 wp=7.4 $ same
+
+* phase drivers with the gate's other input held high, and runs, as for the phases
+xda eabuf vdd sa vfall vdd vss quad_gen_driver
+xdab eabbuf vdd sab vfall vdd vss quad_gen_driver
+xdb ebbuf vdd sb vfall vdd vss quad_gen_driver
+xdbb ebbbuf vdd sbb vfall vdd vss quad_gen_driver
+xra sa dac_a vss quad_gen_run
+xrab sab dac_ab vss quad_gen_run
+xrb sb dac_b vss quad_gen_run
+xrbb sbb dac_bb vss quad_gen_run
 .ends

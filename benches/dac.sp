@@ -14,7 +14,23 @@ vup1 up_src1 0 pulse(0 {vdd} 0.9n 50p 50p {ts-50p} {4*ts})
 rup1 up_src1 up1 50
 vdn1 dn_src1 0 pulse(0 {vdd} {0.9n+2*ts} 50p 50p {ts-50p} {4*ts})
 rdn1 dn_src1 dn1 50
-xdut1 vdd1 0 clk1 up1 dn1 pbias1 pcas1 outp1 outn1 dac_cell
+* quad_gen as the source of the dac's clocks and code path, on its own supply, with
+* clk_lo2 edges on the clk_fs edges and the phase and code runs' body capacitance
+vsupq1 vddq1 0 {vdd}
+vlo1 lo_src1 0 pulse(0 {vdd} 0.5n 50p 50p {ts/3-50p} {2*ts/3})
+rlo1 lo_src1 lo1 50
+xquad1 vddq1 0 lo1 clk1 ph1_1 ph2_1 ph3_1 ph4_1 ckf1 ckfb1 code_a1 code_ab1 code_b1 code_bb1
++ dac_a1 dac_ab1 dac_b1 dac_bb1 quad_gen
+cbody_ph1_1 ph1_1 0 165f
+cbody_ph2_1 ph2_1 0 165f
+cbody_ph3_1 ph3_1 0 165f
+cbody_ph4_1 ph4_1 0 165f
+cbody_a1 dac_a1 0 165f
+cbody_ab1 dac_ab1 0 165f
+cbody_b1 dac_b1 0 165f
+cbody_bb1 dac_bb1 0 165f
+xdut1 vdd1 0 up1 dn1 pbias1 pcas1 outp1 outn1 ckf1 ckfb1 code_a1 code_ab1 code_b1 code_bb1
++ dac_a1 dac_ab1 dac_b1 dac_bb1 dac_cell
 rload outp1 outn1 100
 cload_p outp1 0 1p
 cload_n outn1 0 1p
@@ -38,7 +54,23 @@ vup2 up_src2 0 pulse(0 {vdd} 0.9n 50p 50p {ts-50p} {4*ts})
 rup2 up_src2 up2 50
 vdn2 dn_src2 0 pulse(0 {vdd} {0.9n+2*ts} 50p 50p {ts-50p} {4*ts})
 rdn2 dn_src2 dn2 50
-xdut2 vdd2 0 clk2 up2 dn2 pbias2 pcas2 outp2 outn2 dac_cell
+* quad_gen as the source of the dac's clocks and code path, on its own supply, with
+* clk_lo2 edges on the clk_fs edges and the phase and code runs' body capacitance
+vsupq2 vddq2 0 {vdd}
+vlo2 lo_src2 0 pulse(0 {vdd} 0.5n 50p 50p {ts/3-50p} {2*ts/3})
+rlo2 lo_src2 lo2 50
+xquad2 vddq2 0 lo2 clk2 ph1_2 ph2_2 ph3_2 ph4_2 ckf2 ckfb2 code_a2 code_ab2 code_b2 code_bb2
++ dac_a2 dac_ab2 dac_b2 dac_bb2 quad_gen
+cbody_ph1_2 ph1_2 0 165f
+cbody_ph2_2 ph2_2 0 165f
+cbody_ph3_2 ph3_2 0 165f
+cbody_ph4_2 ph4_2 0 165f
+cbody_a2 dac_a2 0 165f
+cbody_ab2 dac_ab2 0 165f
+cbody_b2 dac_b2 0 165f
+cbody_bb2 dac_bb2 0 165f
+xdut2 vdd2 0 up2 dn2 pbias2 pcas2 outp2 outn2 ckf2 ckfb2 code_a2 code_ab2 code_b2 code_bb2
++ dac_a2 dac_ab2 dac_b2 dac_bb2 dac_cell
 vmeter_p outp2 hold 0
 vmeter_n outn2 hold 0
 vhold hold 0 0.38
@@ -113,17 +145,18 @@ meas tran tz2 when idiff=$hm rise=1 from=$&v4
 let g2c = (tp - cp + tz1 - cz1 + tm - cm + tz2 - cz2)*0.25e12
 echo "gate_to_current_ps = $&g2c"
 
-* rising clk_fs pin edge, the retiming edge, to the gate crossing of the loaded copy
+* rising clk_fs pin edge to the gate crossing of the loaded copy, which follows it by
+* the capture, the register's next ck edge half a period later and the code path
 let gb1 = v(xdut1.swb_p) - v(xdut1.swb_n)
 let ga1 = v(xdut1.swa_p) - v(xdut1.swa_n)
 meas tran k1 when gb1=0 fall=1 from=$t0
 meas tran k2 when gb1=0 rise=1 from=$&k1
 meas tran k3 when ga1=0 rise=1 from=$&k2
 meas tran k4 when ga1=0 fall=1 from=$&k3
-let w1 = k1 - 1.7n
-let w2 = k2 - 1.7n
-let w3 = k3 - 1.7n
-let w4 = k4 - 1.7n
+let w1 = k1 - 3.4n
+let w2 = k2 - 3.4n
+let w3 = k3 - 3.4n
+let w4 = k4 - 3.4n
 meas tran e1 when v(clk1)=$half rise=1 from=$&w1
 meas tran e2 when v(clk1)=$half rise=1 from=$&w2
 meas tran e3 when v(clk1)=$half rise=1 from=$&w3

@@ -12,7 +12,22 @@ vup up_src 0 pulse(0 {vdd} 0.9n 50p 50p {ts-50p} {4*ts})
 rup up_src up 50
 vdn dn_src 0 pulse(0 {vdd} {0.9n+2*ts} 50p 50p {ts-50p} {4*ts})
 rdn dn_src dn 50
-xdut vdd 0 clk up dn pbias pcas outp outn dac_cell
+* quad_gen as the source of the dac's clocks and code path, on its own supply, with
+* clk_lo2 edges on the clk_fs edges and the phase and code runs' body capacitance
+vsupq vddq 0 {vdd}
+vlo lo_src 0 pulse(0 {vdd} 0.5n 50p 50p {ts/3-50p} {2*ts/3})
+rlo lo_src lo 50
+xquad vddq 0 lo clk ph1_ ph2_ ph3_ ph4_ ckf ckfb code_a code_ab code_b code_bb
++ dac_a dac_ab dac_b dac_bb quad_gen
+cbody_ph1_ ph1_ 0 165f
+cbody_ph2_ ph2_ 0 165f
+cbody_ph3_ ph3_ 0 165f
+cbody_ph4_ ph4_ 0 165f
+cbody_a dac_a 0 165f
+cbody_ab dac_ab 0 165f
+cbody_b dac_b 0 165f
+cbody_bb dac_bb 0 165f
+xdut vdd 0 up dn pbias pcas outp outn ckf ckfb code_a code_ab code_b code_bb dac_a dac_ab dac_b dac_bb dac_cell
 vmeter_p outp hold 0
 vmeter_n outn hold 0
 vhold hold 0 0.38
@@ -23,7 +38,7 @@ vhold hold 0 0.38
 save v(vdd) v(clk) i(vmeter_p) i(vmeter_n) v(xdut.swa_p) v(xdut.swa_n) v(xdut.swb_p) v(xdut.swb_n)
 
 * five clock periods to settle, then one tone period (+1, 0, -1, 0)
-tran 2p 16.5n 0 5p
+tran 2p 18.5n 0 5p
 meas tran vsupply find v(vdd) at=1n
 let half = 0.5*vsupply
 set half = "$&half"
@@ -58,7 +73,7 @@ let full_ma = full*1e3
 echo "full_scale_ma = $&full_ma"
 echo "half_mismatch_pct = $&mismatch"
 
-* 50% point of each half's current step, from the rising clk_fs edge that retimed it
+* 50% point of each half's current step, from the rising clk_fs edge that started it
 let hp = (ip + iz)/2
 let hm = (im + iz)/2
 set hp = "$&hp"
@@ -71,10 +86,10 @@ meas tran tb_on when idiff=$hp rise=1 from=$&v1
 meas tran tb_off when idiff=$hp fall=1 from=$&v2
 meas tran ta_off when idiff=$hm fall=1 from=$&v3
 meas tran ta_on when idiff=$hm rise=1 from=$&v4
-let w1 = cp - 1.7n
-let w2 = cz1 - 1.7n
-let w3 = cm - 1.7n
-let w4 = cz2 - 1.7n
+let w1 = cp - 3.4n
+let w2 = cz1 - 3.4n
+let w3 = cm - 3.4n
+let w4 = cz2 - 3.4n
 meas tran e1 when v(clk)=$half rise=1 from=$&w1
 meas tran e2 when v(clk)=$half rise=1 from=$&w2
 meas tran e3 when v(clk)=$half rise=1 from=$&w3

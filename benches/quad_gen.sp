@@ -8,19 +8,33 @@ vss vss 0 0
 * ammeter for the stages in npath, which share the supply
 vmeter vdd vdd_npath 0
 
-* clk_lo2 through 50 ohm, 50 ps edges
+* clk_lo2 and clk_fs through 50 ohm, 50 ps edges, meeting at the pins
 vclk clk_src 0 pulse(0 {vdd} 0.2n 50p 50p {tck/2-50p} {tck})
 rclk clk_src clk_lo2 50
+vclkf clkf_src 0 pulse(0 {vdd} 0.2n 50p 50p {0.75*tck-50p} {1.5*tck})
+rclkf clkf_src clk_fs 50
 
-xdut vdd vss clk_lo2 ph1 ph2 ph3 ph4 quad_gen
+* zero code held, so the dac register and its drivers sit still
+vcode_a code_a 0 0
+vcode_ab code_ab 0 {vdd}
+vcode_b code_b 0 0
+vcode_bb code_bb 0 {vdd}
+cckf ckf vss 30f
+cckfb ckfb vss 30f
 
-* body capacitance of the four phase runs: the extraction keeps no wiring capacitance
+xdut vdd vss clk_lo2 clk_fs ph1 ph2 ph3 ph4 ckf ckfb code_a code_ab code_b code_bb dac_a dac_ab dac_b dac_bb quad_gen
+
+* body capacitance of the phase and code runs: the extraction keeps no wiring capacitance
 * under a metal resistor's marker, so 1.5 mm of 3 um metal 3 at 0.11 ff/um stands in
 * at each far end
 cbody1 ph1 vss 165f
 cbody2 ph2 vss 165f
 cbody3 ph3 vss 165f
 cbody4 ph4 vss 165f
+cbody_a dac_a vss 165f
+cbody_ab dac_ab vss 165f
+cbody_b dac_b vss 165f
+cbody_bb dac_bb vss 165f
 
 * the filter as load, both sides held at its common mode
 vcm cm 0 0.38

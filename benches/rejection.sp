@@ -2,7 +2,7 @@ rejection: bench data with images at fc and fc -/+ 50 MHz
 
 .param ts={1/578.56e6}
 .param tlo2={ts/1.5}
-.param skew=18p
+.param skew=0
 
 vdd vdd 0 {vdd}
 

@@ -2,9 +2,8 @@ retime: dac retiming margins and the dac edges against the phase boundaries, ful
 
 .param ts={1/578.56e6}
 .param tlo2={ts/1.5}
-* clk_lo2 edges lead clk_fs by this skew at the pins. The phase path is slower than the dac
-* clock path's copy of it by the two stages in npath and their drawn wiring.
-.param skew=18p
+* clk_lo2 and clk_fs edges meet at the pins
+.param skew=0
 .include design/rfdac.spice
 
 vdd vdd 0 {vdd}
@@ -36,7 +35,9 @@ ctest test 0 2p
 .option klu
 
 .control
-save v(xdut.xdac.ck) v(xdut.xdac.ckb) v(xdut.xdac.minus) v(xdut.xdac.minusb) v(xdut.xdac.plus) v(xdut.xdac.plusb)
+save v(xdut.ckf) v(xdut.ckfb) v(xdut.xquad.ck) v(xdut.xquad.ckb)
++ v(xdut.xdac.minus) v(xdut.xdac.minusb) v(xdut.xdac.plus) v(xdut.xdac.plusb)
++ v(xdut.code_a) v(xdut.code_ab) v(xdut.code_b) v(xdut.code_bb)
 + v(xdut.xdac.swa_p) v(xdut.xdac.swa_n) v(xdut.xdac.swb_p) v(xdut.xdac.swb_n)
 + v(xdut.xnpath.g1) v(xdut.xnpath.g2) v(xdut.xnpath.g3) v(xdut.xnpath.g4) v(vdd)
 
@@ -49,15 +50,15 @@ meas tran vsupply find v(vdd) at=1n
 let half = 0.5*vsupply
 set half = "$&half"
 
-* retiming margins at the master latches, which close as ck rises over ckb;
+* capture margins at the dac's master latches, which close as ckf falls through ckfb;
 * each rail of both halves counts, the latest settle for setup and the earliest change for hold
-let clock = v(xdut.xdac.ck) - v(xdut.xdac.ckb)
+let clock = v(xdut.ckf) - v(xdut.ckfb)
 let setup = 1
 let hold = 1
 let k = 1
 while k <= 8
   set kk = "$&k"
-  meas tran te when clock=0 rise=$kk from=$t0
+  meas tran te when clock=0 fall=$kk from=$t0
   let back = te - 4*ts
   set back = "$&back"
   set at = "$&te"
@@ -97,8 +98,76 @@ while k <= 8
   end
   let k = k + 1
 end
-let setup_ps = setup*1e12
-let hold_ps = hold*1e12
+let capture_setup = setup
+let capture_hold = hold
+
+* register margins in quad_gen, whose masters close on both ck edges, so that every
+* edge counts, the one after each code change for setup and the one before it for hold
+let clock = v(xdut.xquad.ck) - v(xdut.xquad.ckb)
+let setup = 1
+let hold = 1
+let k = 1
+while k <= 12
+  set kk = "$&k"
+  meas tran te when clock=0 cross=$kk from=$t0
+  let back = te - 4*ts
+  set back = "$&back"
+  set at = "$&te"
+  meas tran sa when v(xdut.code_a)=$half cross=last from=$back to=$at
+  meas tran sb when v(xdut.code_ab)=$half cross=last from=$back to=$at
+  meas tran sc when v(xdut.code_b)=$half cross=last from=$back to=$at
+  meas tran sd when v(xdut.code_bb)=$half cross=last from=$back to=$at
+  meas tran ha when v(xdut.code_a)=$half cross=1 from=$at
+  meas tran hb when v(xdut.code_ab)=$half cross=1 from=$at
+  meas tran hc when v(xdut.code_b)=$half cross=1 from=$at
+  meas tran hd when v(xdut.code_bb)=$half cross=1 from=$at
+  let settled = sa
+  if sb > settled
+    let settled = sb
+  end
+  if sc > settled
+    let settled = sc
+  end
+  if sd > settled
+    let settled = sd
+  end
+  let moved = ha
+  if hb < moved
+    let moved = hb
+  end
+  if hc < moved
+    let moved = hc
+  end
+  if hd < moved
+    let moved = hd
+  end
+  if te - settled < setup
+    let setup = te - settled
+  end
+  if moved - te < hold
+    let hold = moved - te
+  end
+  let k = k + 1
+end
+let register_setup = setup
+let register_hold = hold
+
+let capture_setup_ps = capture_setup*1e12
+let capture_hold_ps = capture_hold*1e12
+let register_setup_ps = register_setup*1e12
+let register_hold_ps = register_hold*1e12
+echo "capture_setup_ps = $&capture_setup_ps"
+echo "capture_hold_ps = $&capture_hold_ps"
+echo "register_setup_ps = $&register_setup_ps"
+echo "register_hold_ps = $&register_hold_ps"
+let setup_ps = capture_setup_ps
+if register_setup_ps < setup_ps
+  let setup_ps = register_setup_ps
+end
+let hold_ps = capture_hold_ps
+if register_hold_ps < hold_ps
+  let hold_ps = register_hold_ps
+end
 echo "setup_ps = $&setup_ps"
 echo "hold_ps = $&hold_ps"
 

@@ -2,8 +2,8 @@ system: full tone, half density and zero code by the mode pins
 
 .param ts={1/578.56e6}
 .param tlo2={ts/1.5}
-* clk_lo2 edges lead clk_fs by this skew at the pins, which sets the DAC edges just ahead of the phase boundaries
-.param skew=18p
+* clk_lo2 and clk_fs edges meet at the pins
+.param skew=0
 
 vdd vdd 0 {vdd}
 

@@ -176,20 +176,22 @@ xr4 s4 ph4 vss quad_gen_run
 
 * dac register on the divider's own clock. Each code rail has a flip-flop that takes it on
 * the rising ck edge and one that takes it on the falling edge, and a select that passes
-* the rising one's output while ck is high and the falling one's while ck is low. The codes
-* change once in three half periods of ck, half way between two ck edges, so the register's
-* output moves on the first ck edge after each change, as a divider output does, and its
-* path from there to the dac switch stages copies the phase path gate for gate.
+* the falling one's output while ck is high and the rising one's while ck is low, so that
+* it always passes a value settled half a period before. The codes change once in three
+* half periods of ck, half way between two ck edges, and the register's output moves on the
+* second ck edge after each change, through the select alone as a divider output moves
+* through its latch. Its path from there to the dac switch stages copies the phase path
+* gate for gate.
 xmra code_a code_ab ckb ck mra mrab vdd vss quad_gen_hold
 xsra mra mrab ck ckb rise_a rise_ab vdd vss quad_gen_hold
 xmfa code_a code_ab ck ckb mfa mfab vdd vss quad_gen_hold
 xsfa mfa mfab ckb ck fall_a fall_ab vdd vss quad_gen_hold
-xea rise_a rise_ab fall_a fall_ab ck ckb ea eab vdd vss quad_gen_select
+xea fall_a fall_ab rise_a rise_ab ck ckb ea eab vdd vss quad_gen_select
 xmrb code_b code_bb ckb ck mrb mrbb vdd vss quad_gen_hold
 xsrb mrb mrbb ck ckb rise_b rise_bb vdd vss quad_gen_hold
 xmfb code_b code_bb ck ckb mfb mfbb vdd vss quad_gen_hold
 xsfb mfb mfbb ckb ck fall_b fall_bb vdd vss quad_gen_hold
-xeb rise_b rise_bb fall_b fall_bb ck ckb eb ebb vdd vss quad_gen_select
+xeb fall_b fall_bb rise_b rise_bb ck ckb eb ebb vdd vss quad_gen_select
 
 * polarity buffers as the divider's, each loaded by a spare gate input as the second phase gate
 xbea eab eabuf vdd vss quad_gen_inv wn=3.6 wp=6 $ as xbi

@@ -44,7 +44,7 @@ build/layout/npath.gds build/layout/quad_gen.gds &: layout/core.tcl layout/npath
 	test -s build/layout/npath.gds && test -s build/layout/quad_gen.gds
 
 # the drawn blocks extracted, with their fingers and capacitor units merged for simulation
-merged: build/merged/npath.spice
+merged: build/merged/npath.spice build/merged/quad_gen.spice
 
 build/merged/%.spice: build/layout/%.gds python/rfdac/merge.py
 	mkdir -p build/merged

@@ -1,5 +1,6 @@
-# quad_gen: clock input, divider, polarity buffers and the four phase drivers
-# to the left, the four folded phase runs to the right; sourced by core.tcl
+# quad_gen: the two clock inputs, the divider and the dac register with their
+# buffers and drivers to the left, the eight folded runs to the right; sourced
+# by core.tcl
 
 # squares of a via with both metals around it
 proc square {layer x y size} {
@@ -226,27 +227,132 @@ proc gate_column {xc wn wp d x ngate pgate} {
     stub_column $x [expr {$xc + 1.5}] $yn $yp
 }
 
-# each net's columns up or down to its track, and the track across them
+# each net's columns up or down to its track at y, and the track across them
+proc track_net {net y columns} {
+    set xs {}
+    foreach t $columns {
+        lassign $t name x yt
+        if {$name ne $net} continue
+        vwire m3 $x [expr {min($y, $yt) - 0.26}] [expr {max($y, $yt) + 0.26}]
+        via3 $x $y
+        lappend xs $x
+    }
+    if {[llength $xs] > 1} {
+        hwire m4 $y [expr {[tcl::mathfunc::min {*}$xs] - 0.26}] [expr {[tcl::mathfunc::max {*}$xs] + 0.26}]
+    }
+    return [list $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+}
+
 proc tracks {levels} {
     global row
     foreach {net y} $levels {
-        set xs {}
-        foreach t [dict get $row columns] {
-            lassign $t name x yt
-            if {$name ne $net} continue
-            vwire m3 $x [expr {min($y, $yt) - 0.26}] [expr {max($y, $yt) + 0.26}]
-            via3 $x $y
-            lappend xs $x
-        }
-        if {[llength $xs] > 1} {
-            hwire m4 $y [expr {[tcl::mathfunc::min {*}$xs] - 0.26}] [expr {[tcl::mathfunc::max {*}$xs] + 0.26}]
-        }
-        dict set row track $net [list $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+        dict set row track $net [track_net $net $y [dict get $row columns]]
+    }
+}
+
+# inverter of nf fingers in the space of one column, its sources on m2
+# sheets down and up to the rails; side -1 mirrors it as in inverter_column
+proc finger_inverter {xc wn wp nf in out {side 1}} {
+    global row
+    set ntop [dict get $row ntop]
+    set pbot [dict get $row pbot]
+    set n sky130_fd_pr__nfet_01v8
+    set p sky130_fd_pr__pfet_01v8
+    set fn [expr {$wn / double($nf)}]
+    set fp [expr {$wp / double($nf)}]
+    set yn [expr {$ntop - $fn / 2.0}]
+    set yp [expr {$pbot + $fp / 2.0}]
+    set sn [transistor $n $wn 0.15 $nf $xc $yn]
+    set sp [transistor $p $wp 0.15 $nf $xc $yp]
+    set x1 [expr {[lindex $sn 0] - 0.145}]
+    set x2 [expr {[lindex $sn end] + 0.145}]
+
+    # sources to the rails, drains to the output column
+    bar $sn 0 0 $yn $fn $x1 $x2
+    bar $sn 1 1 $yn $fn $x1 $x2
+    bar $sp 1 0 $yp $fp $x1 $x2
+    bar $sp 0 1 $yp $fp $x1 $x2
+    lassign [dict get $row vss] v1 v2
+    rect m2 $x1 $v1 $x2 [expr {$yn - 0.2}]
+    lassign [dict get $row vdd] v1 v2
+    rect m2 $x1 [expr {$yp + 0.2}] $x2 $v2
+    set xo [expr {$xc + $side * 0.6}]
+    set y1 [expr {$ntop - 0.65}]
+    set y2 [expr {$pbot + 0.65}]
+    via2 $xo $y1
+    via2 $xo $y2
+    vwire m3 $xo $y1 $y2
+    terminal $out $xo $y1
+
+    # gate frames, joined through the channel and at the left, because the
+    # fingers take their gate contacts on alternate sides
+    set xf [expr {$x1 - 0.65}]
+    set bottom [gate_line $n $yn $fn -1 $xf $x2]
+    gate_line $n $yn $fn 1 $xf $x2
+    gate_line $p $yp $fp -1 $xf $x2
+    set top [gate_line $p $yp $fp 1 $xf $x2]
+    rect m1 $xf [expr {$bottom - 0.2}] [expr {$xf + 0.3}] [expr {$top + 0.2}]
+    set xi [expr {$xc - $side * 0.6}]
+    rect m1 [expr {$xi - 0.145}] [expr {$ntop + 0.16}] [expr {$xi + 0.145}] [expr {$pbot - 0.205}]
+    set ym [expr {$ntop + 1.3}]
+    stack $xi $ym
+    terminal $in $xi $ym
+}
+
+# one latch of a logic row from x: its pass gates, each {input node ngate
+# pgate}, the keepers and the output inverters, with its held nodes on
+# tracks as long as the latch; returns the latch's right end
+proc latch_columns {x name gates q qb wn wp} {
+    global row
+    set xc [expr {$x + 2.0}]
+    foreach gate $gates {
+        lassign $gate d node ngate pgate
+        gate_column $xc $wn $wp $d $node$name $ngate $pgate
+        set xc [expr {$xc + 4.0}]
+    }
+    set xc [expr {$xc - 0.6}]
+    inverter_column $xc 0.42 0.42 x$name xb$name 0.3
+    inverter_column [expr {$xc + 3.0}] 0.42 0.42 xb$name x$name 0.3
+    inverter_column [expr {$xc + 6.0}] 2 4 xb$name $q
+    inverter_column [expr {$xc + 9.0}] 2 4 x$name $qb
+    set y0 [lindex [dict get $row vss] 0]
+    foreach dy {3.4 12.4} {
+        thin m4 [expr {$y0 + $dy}] [expr {$x + 3.5}] [expr {$xc + 9.0}]
+    }
+    return [expr {$xc + 11.0}]
+}
+
+# spare gate input in a driver slot's bus field, a nand input's devices at
+# the nand's heights, its output left open
+proc spare_load {xs sy} {
+    set yg [expr {$sy + 6.2}]
+    set yp [expr {$sy + 16.3}]
+    set sn [transistor sky130_fd_pr__nfet_01v8 7.8 0.15 1 $xs $yg]
+    set sp [transistor sky130_fd_pr__pfet_01v8 7.4 0.15 1 $xs $yp]
+    stub $sn 0 $yg 7.8 [expr {$xs - 1.2}]
+    stub $sn 1 $yg 7.8 [expr {$xs + 1.2}]
+    stub $sp 0 $yp 7.4 [expr {$xs - 1.2}]
+    stub $sp 1 $yp 7.4 [expr {$xs + 1.2}]
+    rect m2 [expr {$xs - 1.2}] [expr {$sy + 0.5}] [expr {$xs - 0.9}] $yg
+    rect m2 [expr {$xs - 1.2}] $yp [expr {$xs - 0.9}] [expr {$sy + 25.5}]
+    rect m2 [expr {$xs + 0.9}] $yg [expr {$xs + 1.2}] $yp
+    rect m1 [expr {$xs - 0.145}] [expr {$sy + 10.26}] [expr {$xs + 0.145}] [expr {$sy + 12.395}]
+    stack $xs [expr {$sy + 11.5}]
+    via3 $xs [expr {$sy + 11.5}]
+    rect nwell [expr {$xs - 1.6}] [expr {$sy + 11.8}] [expr {$xs + 1.6}] [expr {$sy + 26.0}]
+}
+
+# a logic row's rails down onto the power straps
+proc strap_vias {} {
+    global row strap_vss strap_vdd
+    foreach {v x} [list vss $strap_vss vdd $strap_vdd] {
+        lassign [dict get $row $v] y1 y2
+        rect via2 [expr {$x - 0.14}] [expr {$y1 + 0.1}] [expr {$x + 0.14}] [expr {$y2 - 0.1}]
     }
 }
 
 # one phase driver in a slot 26 um high, origin at its lower left
-proc phase_driver {sx sy} {
+proc phase_driver {sx sy {tied 0}} {
     set n sky130_fd_pr__nfet_01v8
     set p sky130_fd_pr__pfet_01v8
 
@@ -272,11 +378,16 @@ proc phase_driver {sx sy} {
     bar $stripes 1 0 $yp 7.4 [expr {$sx + 1.5}] [expr {$sx + 6.4}]
     rect m2 [expr {$sx + 1.5}] [expr {$yp + 0.2}] [expr {$sx + 5.5}] [expr {$sy + 25.5}]
 
-    # gates a and b through the channel
+    # gates a and b through the channel; a tied b goes up to the p pair's vdd bar
     foreach x [list $xb $xa] y {11.5 10.6} {
         rect m1 [expr {$x - 0.145}] [expr {$sy + 10.26}] [expr {$x + 0.145}] [expr {$sy + 12.395}]
         stack $x [expr {$sy + $y}]
-        via3 $x [expr {$sy + $y}]
+        if {$tied && $x == $xb} {
+            vwire m3 $x [expr {$sy + $y}] [expr {$sy + 18.0}]
+            via2 $x [expr {$sy + 18.0}]
+        } else {
+            via3 $x [expr {$sy + $y}]
+        }
     }
 
     # nand output on its own m3 column, to the light stage's gates
@@ -407,133 +518,36 @@ proc tower {x y} {
 }
 
 set eb_stub 15.0
-
-set top quad_gen
-cellname create quad_gen
-load quad_gen
-
-# drivers, runs and their input buses; the buses are spread 3 um apart and
-# every tap starts at the leftmost one, so the four buffered phases of the
-# divider see the same wiring
 set xd 150.0
 set slot 26.0
-set buses {vfall -13.0 ibuf -10.0 qbuf -7.0 ibbuf -4.0 qbbuf -1.0}
-set tap_start [expr {$xd - 10.0}]
-set inputs {1 {ibuf qbuf} 2 {qbbuf ibuf} 3 {ibbuf qbbuf} 4 {qbuf ibbuf}}
-set taps [dict create]
-
-# phases 3 and 4 change places, so each buffered bus spans at most two slots
-set slots {1 3 2 2 4 1 3 0}
-foreach phase {1 2 3 4} {
-    set sy [expr {[dict get $slots $phase] * $slot}]
-    phase_driver $xd $sy
-    phase_run [expr {$xd + 27.0}] $sy
-    lassign [dict get $inputs $phase] a b
-    foreach net [list $a $b vfall] x [list 5.0 2.0 15.0] y {10.6 11.5 12.6} {
-        set xbus [expr {$xd + [dict get $buses $net]}]
-        thin m4 [expr {$sy + $y}] [expr {min($xbus, $tap_start)}] [expr {$xd + $x}]
-        via3 $xbus [expr {$sy + $y}]
-        via3 [expr {$xd + $x}] [expr {$sy + $y}]
-        dict lappend taps $net [expr {$sy + $y}]
-    }
-    pin ph$phase m3 [expr {$xd + 24.5}] [expr {$sy + 5.5}] [expr {$xd + 27.0}] [expr {$sy + 8.5}] [expr {3 + $phase}]
-}
-
-# power straps of the drivers, each rail taken up on met3
+set rail_end [expr {$xd - 15.5}]
 set strap_vss [expr {$xd - 18.5}]
 set strap_vdd [expr {$xd - 16.5}]
-rect m3 [expr {$strap_vss - 0.3}] 0.5 [expr {$strap_vss + 0.3}] [expr {4 * $slot}]
-rect m3 [expr {$strap_vdd - 0.3}] 0.5 [expr {$strap_vdd + 0.3}] [expr {4 * $slot}]
-foreach k {0 1 2 3} {
-    set sy [expr {$k * $slot}]
-    rect via2 [expr {$strap_vss - 0.14}] [expr {$sy + 0.6}] [expr {$strap_vss + 0.14}] [expr {$sy + 1.4}]
-    rect via2 [expr {$strap_vdd - 0.14}] [expr {$sy + 24.6}] [expr {$strap_vdd + 0.14}] [expr {$sy + 25.4}]
-}
 
-# latch row: master and slave, then the polarity buffers; the divider's
-# outputs run as equally long tracks 1.8 um apart, the buffered ones below
-# the row. The row's vdd rail must lie on the drivers' vdd rail at 76.5 to
-# 77.5 um, so a taller n side moves its vss rail down.
-set rail_end [expr {$xd - 15.5}]
-logic_row 76.0 $rail_end 61.4 3.6 6.0 130.0
-set x 77.0
-foreach {d db clk clkb q qb l} {ib i ckb ck q qb m q qb ck ckb i ib s} {
-    gate_column [expr {$x + 2.0}] 2 3 $d x$l $clk $clkb
-    gate_column [expr {$x + 6.0}] 2 3 $db xb$l $clk $clkb
-    inverter_column [expr {$x + 9.4}] 0.42 0.42 x$l xb$l 0.3
-    inverter_column [expr {$x + 12.4}] 0.42 0.42 xb$l x$l 0.3
-    inverter_column [expr {$x + 15.4}] 2 4 xb$l $q
-    inverter_column [expr {$x + 18.4}] 2 4 x$l $qb
-    thin m4 64.8 [expr {$x + 3.5}] [expr {$x + 18.4}]
-    thin m4 73.8 [expr {$x + 3.5}] [expr {$x + 18.4}]
-    set x [expr {$x + 20.4}]
-}
-foreach {source buffered} {ib ibuf i ibbuf qb qbuf q qbbuf} {
-    inverter_column [expr {$x + 1.2}] 3.6 6 $source $buffered
-    set x [expr {$x + 3.0}]
-}
-tracks {ck 63.0 xm 64.8 xs 64.8 i 66.6 q 68.4 ib 70.2 qb 72.0 xbm 73.8 xbs 73.8 ckb 75.6
-    ibuf 55.4 qbuf 57.2 ibbuf 59.0 qbbuf 60.8}
-set span1 77.5
-set span2 [expr {$x + 0.5}]
-foreach net {i ib q qb} {
-    thin m4 [lindex [dict get $row track $net] 0] $span1 $span2
-}
-set bus_end [expr {$xd + [dict get $buses qbbuf]}]
-foreach net {ibuf ibbuf qbuf qbbuf} {
-    set y [lindex [dict get $row track $net] 0]
-    thin m4 $y [expr {$span2 - 12.0}] $bus_end
-    via3 [expr {$xd + [dict get $buses $net]}] $y
-    dict lappend taps $net $y
-}
+# the dac band lies this far above the phase band, and its clk_fs input this
+# far left of the clk_lo2 input, clear of the select row
+set band 110.0
+set fs_shift -18.0
 
-# buses from their feed to their taps, the shorter ones run on downwards
-# to the length of the longest
-set length 0
-foreach net {ibuf ibbuf qbuf qbbuf} {
-    set ys [dict get $taps $net]
-    set length [expr {max($length, [tcl::mathfunc::max {*}$ys] - [tcl::mathfunc::min {*}$ys])}]
-}
-foreach net {ibuf ibbuf qbuf qbbuf} {
-    set ys [dict get $taps $net]
-    set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.26}]
-    set x [expr {$xd + [dict get $buses $net]}]
-    rect m3 [expr {$x - 0.15}] [expr {$y2 - 0.52 - $length}] [expr {$x + 0.15}] $y2
-}
-set x [expr {$xd + [dict get $buses vfall]}]
-rect m3 [expr {$x - 0.15}] 1.8 [expr {$x + 0.15}] [expr {4 * $slot - 2.0}]
-set latch_row $row
-foreach {v x} [list vss $strap_vss vdd $strap_vdd] {
-    lassign [dict get $row $v] y1 y2
-    rect via2 [expr {$x - 0.14}] [expr {$y1 + 0.1}] [expr {$x + 0.14}] [expr {$y2 - 0.1}]
-}
+# clock input cell, placed for clk_lo2 and for clk_fs
+set top quad_gen_clock
+cellname create quad_gen_clock
+load quad_gen_clock
 
 # clock chain row: replica, the two sense inverters and their equal chains;
 # the a chain runs to the left as the mirror of the b chain
 logic_row 100.0 $rail_end 80.0 4.0 12.0 130.0
 set x 102.0
-foreach {wn wp in net side} {0.6 1.2 ck ckb -1 4 12 ga ckb -1 2.5 5 fa ga -1 1.5 3 sa fa -1
-    1.5 3 vm vm 1 1.5 3 sb fb 1 2.5 5 fb gb 1 4 12 gb ck 1 0.6 1.2 ckb ck 1} {
-    inverter_column $x $wn $wp $in $net 0.15 $side
+foreach {wn wp nf in net side} {1.8 3.6 1 ck ckb -1 12 36 4 ga ckb -1 4 8 1 fa ga -1 1.5 3 1 sa fa -1
+    1.5 3 1 vm vm 1 1.5 3 1 sb fb 1 4 8 1 fb gb 1 12 36 4 gb ck 1 1.8 3.6 1 ckb ck 1} {
+    if {$nf > 1} {
+        finger_inverter $x $wn $wp $nf $in $net $side
+    } else {
+        inverter_column $x $wn $wp $in $net 0.15 $side
+    }
     set x [expr {$x + 3.0}]
 }
 tracks {sa 81.2 vm 82.1 sb 83.0 fa 91.0 fb 91.0 ga 91.9 gb 91.9 ck 95.0 ckb 98.6}
-foreach {v x} [list vss $strap_vss vdd $strap_vdd] {
-    lassign [dict get $row $v] y1 y2
-    rect via2 [expr {$x - 0.14}] [expr {$y1 + 0.1}] [expr {$x + 0.14}] [expr {$y2 - 0.1}]
-}
-
-# clock pair down to the latches, right of both rows, with the vss strap
-# between them
-foreach net {ck ckb} x [list [expr {$xd - 19.5}] [expr {$xd - 17.5}]] {
-    set upper [lindex [dict get $row track $net] 0]
-    set lower [lindex [dict get $latch_row track $net] 0]
-    thin m4 $upper 102.0 [expr {$xd - 17.5}]
-    thin m4 $lower $span1 [expr {$xd - 17.5}]
-    via3 $x $upper
-    via3 $x $lower
-    rect m3 [expr {$x - 0.15}] [expr {$upper - 32.0}] [expr {$x + 0.15}] $upper
-}
 set chain_row $row
 
 # input pairs: dummy, n1a, n1b, n2a, n2b, dummy, each of two 5 um fingers,
@@ -741,6 +755,263 @@ via3 92.8 87.0
 vwire m3 92.8 [expr {$y - 0.26}] 87.26
 via3 92.8 $y
 
+# vdd feed onto the met4 rail, which the top cell draws
+rect via3 44.425 104.75 44.745 105.75
+
+# vss: the bottom plates of the caps and the resistor ends, down the left edge and beside the bias
+rect m3 2.0 [lindex $vb_bottom 1] 6.0 [lindex $sh_bottom 1]
+rect m3 2.0 -2.0 6.0 [lindex $vb_bottom 1]
+rect via3 2.3 -1.75 5.7 -0.75
+rect m3 33.7 -2.0 34.3 [lindex $ref_bottom 1]
+rect via3 33.84 -1.75 34.16 -0.75
+lassign $rbot_vss x y
+stack $x $y
+rect m3 [expr {$x - 0.3}] -2.0 [expr {$x + 0.3}] $y
+rect via3 [expr {$x - 0.16}] -1.75 [expr {$x + 0.16}] -0.75
+rect m3 48.7 -2.0 49.3 66.0
+rect via2 48.86 65.1 49.14 65.9
+rect m1 48.0 65.0 49.4 66.0
+rect via3 48.84 -1.75 49.16 -0.75
+
+set top quad_gen
+cellname create quad_gen
+load quad_gen
+place quad_gen_clock 0.0 0.0
+place quad_gen_clock $fs_shift $band
+
+# drivers, runs and their input buses; the buses are spread 3 um apart and
+# every tap starts at the leftmost one, so the four buffered phases of the
+# divider see the same wiring
+set buses {vfall -13.0 ibuf -10.0 qbuf -7.0 ibbuf -4.0 qbbuf -1.0}
+set tap_start [expr {$xd - 10.0}]
+set inputs {1 {ibuf qbuf} 2 {qbbuf ibuf} 3 {ibbuf qbbuf} 4 {qbuf ibbuf}}
+set taps [dict create]
+
+# phases 3 and 4 change places, so each buffered bus spans at most two slots
+set slots {1 3 2 2 4 1 3 0}
+foreach phase {1 2 3 4} {
+    set sy [expr {[dict get $slots $phase] * $slot}]
+    phase_driver $xd $sy
+    phase_run [expr {$xd + 27.0}] $sy
+    lassign [dict get $inputs $phase] a b
+    foreach net [list $a $b vfall] x [list 5.0 2.0 15.0] y {10.6 11.5 12.6} {
+        set xbus [expr {$xd + [dict get $buses $net]}]
+        thin m4 [expr {$sy + $y}] [expr {min($xbus, $tap_start)}] [expr {$xd + $x}]
+        via3 $xbus [expr {$sy + $y}]
+        via3 [expr {$xd + $x}] [expr {$sy + $y}]
+        dict lappend taps $net [expr {$sy + $y}]
+    }
+    pin ph$phase m3 [expr {$xd + 24.5}] [expr {$sy + 5.5}] [expr {$xd + 27.0}] [expr {$sy + 8.5}] [expr {4 + $phase}]
+}
+
+# dac drivers: each in the slot of the phase whose a input its bus copies,
+# with its b input tied high, and a spare gate input where that phase's bus
+# meets its b input, on a tap as long as the b tap
+set copies {ibuf eabuf qbuf ebbuf ibbuf eabbuf qbbuf ebbbuf}
+set lines {eabuf {a 15} eabbuf {ab 16} ebbuf {b 17} ebbbuf {bb 18}}
+set dac_taps [dict create]
+foreach phase {1 2 3 4} {
+    set sy [expr {$band + [dict get $slots $phase] * $slot}]
+    phase_driver $xd $sy 1
+    phase_run [expr {$xd + 27.0}] $sy
+    spare_load [expr {$xd - 11.5}] $sy
+    lassign [dict get $inputs $phase] a b
+    foreach source [list $a vfall] x {5.0 15.0} y {10.6 12.6} {
+        set xbus [expr {$xd + [dict get $buses $source]}]
+        thin m4 [expr {$sy + $y}] [expr {min($xbus, $tap_start)}] [expr {$xd + $x}]
+        via3 $xbus [expr {$sy + $y}]
+        via3 [expr {$xd + $x}] [expr {$sy + $y}]
+    }
+    dict lappend dac_taps [dict get $copies $a] [expr {$sy + 10.6}]
+    thin m4 [expr {$sy + 11.5}] [expr {$xd - 11.5}] [expr {$xd + 0.5}]
+    via3 [expr {$xd + [dict get $buses $b]}] [expr {$sy + 11.5}]
+    dict lappend dac_taps [dict get $copies $b] [expr {$sy + 11.5}]
+    lassign [dict get $lines [dict get $copies $a]] line index
+    pin dac_$line m3 [expr {$xd + 24.5}] [expr {$sy + 5.5}] [expr {$xd + 27.0}] [expr {$sy + 8.5}] $index
+}
+
+# power straps of the drivers, each rail taken up on met3
+foreach x [list $strap_vss $strap_vdd] {
+    rect m3 [expr {$x - 0.3}] -2.0 [expr {$x + 0.3}] [expr {$band + 106.0}]
+}
+foreach k {0 1 2 3 4 5 6 7} {
+    set sy [expr {$k * $slot + ($k > 3 ? $band - 4 * $slot : 0.0)}]
+    rect via2 [expr {$strap_vss - 0.14}] [expr {$sy + 0.6}] [expr {$strap_vss + 0.14}] [expr {$sy + 1.4}]
+    rect via2 [expr {$strap_vdd - 0.14}] [expr {$sy + 24.6}] [expr {$strap_vdd + 0.14}] [expr {$sy + 25.4}]
+}
+
+# latch row: master and slave, then the polarity buffers; the divider's
+# outputs run as equally long tracks 1.8 um apart, the buffered ones below
+# the row. The row's vdd rail must lie on the drivers' vdd rail at 76.5 to
+# 77.5 um, so a taller n side moves its vss rail down.
+logic_row 76.0 $rail_end 61.4 3.6 6.0 130.0
+set x 77.0
+foreach {d db clk clkb q qb l} {ib i ckb ck q qb m q qb ck ckb i ib s} {
+    set x [latch_columns $x $l [list [list $d x $clk $clkb] [list $db xb $clk $clkb]] $q $qb 2 3]
+}
+foreach {source buffered} {ib ibuf i ibbuf qb qbuf q qbbuf} {
+    inverter_column [expr {$x + 1.2}] 3.6 6 $source $buffered
+    set x [expr {$x + 3.0}]
+}
+tracks {ck 63.0 xm 64.8 xs 64.8 i 66.6 q 68.4 ib 70.2 qb 72.0 xbm 73.8 xbs 73.8 ckb 75.6
+    ibuf 55.4 qbuf 57.2 ibbuf 59.0 qbbuf 60.8}
+set span1 77.5
+set span2 [expr {$x + 0.5}]
+foreach net {i ib q qb} {
+    thin m4 [lindex [dict get $row track $net] 0] $span1 $span2
+}
+set bus_end [expr {$xd + [dict get $buses qbbuf]}]
+foreach net {ibuf ibbuf qbuf qbbuf} {
+    set y [lindex [dict get $row track $net] 0]
+    thin m4 $y [expr {$span2 - 12.0}] $bus_end
+    via3 [expr {$xd + [dict get $buses $net]}] $y
+    dict lappend taps $net $y
+}
+set latch_row $row
+strap_vias
+
+# select row of the dac register, on the latch row's rails one band up: the
+# two selects end where the divider's latches end and start further left for
+# their second pass gates; buffers, tracks and feeds as in the latch row
+set y0 [expr {$band + 61.4}]
+logic_row 60.0 $rail_end $y0 3.6 6.0 130.0
+set x 61.0
+foreach {code q qb} {a ea eab b eb ebb} {
+    set gates [list [list fall_$code x ck ckb] [list fall_${code}b xb ck ckb] \
+        [list rise_$code x ckb ck] [list rise_${code}b xb ckb ck]]
+    set x [latch_columns $x _e$code $gates $q $qb 2 3]
+}
+foreach {source buffered} {eab eabuf ea eabbuf ebb ebbuf eb ebbbuf} {
+    inverter_column [expr {$x + 1.2}] 3.6 6 $source $buffered
+    set x [expr {$x + 3.0}]
+}
+set levels {}
+foreach {net dy} {ck 1.6 x_ea 3.4 x_eb 3.4 ea 5.2 eb 7.0 eab 8.8 ebb 10.6 xb_ea 12.4 xb_eb 12.4 ckb 14.2
+    eabuf -6.0 ebbuf -4.2 eabbuf -2.4 ebbbuf -0.6} {
+    lappend levels $net [expr {$y0 + $dy}]
+}
+tracks $levels
+if {$x + 0.5 != $span2} {error "select row ends at [expr {$x + 0.5}], not $span2"}
+foreach net {ea eab eb ebb} {
+    thin m4 [lindex [dict get $row track $net] 0] $span1 $span2
+}
+foreach net {eabuf eabbuf ebbuf ebbbuf} phase {ibuf ibbuf qbuf qbbuf} {
+    set y [lindex [dict get $row track $net] 0]
+    thin m4 $y [expr {$span2 - 12.0}] $bus_end
+    via3 [expr {$xd + [dict get $buses $phase]}] $y
+    dict lappend dac_taps $net $y
+}
+set select_row $row
+strap_vias
+
+# buses from their feed to their taps, the shorter ones run on downwards
+# to the length of the longest; the dac's buses take the phases' length
+set length 0
+foreach net {ibuf ibbuf qbuf qbbuf} {
+    set ys [dict get $taps $net]
+    set length [expr {max($length, [tcl::mathfunc::max {*}$ys] - [tcl::mathfunc::min {*}$ys])}]
+}
+foreach net {ibuf ibbuf qbuf qbbuf} {
+    set dac [dict get $copies $net]
+    foreach ys [list [dict get $taps $net] [dict get $dac_taps $dac]] {
+        if {[tcl::mathfunc::max {*}$ys] - [tcl::mathfunc::min {*}$ys] > $length + 1e-6} {error "$dac spans more than $length um"}
+        set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.26}]
+        set x [expr {$xd + [dict get $buses $net]}]
+        rect m3 [expr {$x - 0.15}] [expr {$y2 - 0.52 - $length}] [expr {$x + 0.15}] $y2
+    }
+}
+set x [expr {$xd + [dict get $buses vfall]}]
+rect m3 [expr {$x - 0.15}] 1.8 [expr {$x + 0.15}] [expr {$band + 4 * $slot - 2.0}]
+
+# dac register: the masters in a row on slot 0's rails, the slaves in a
+# row on slot 1's rails, the latches of each code bit side by side
+logic_row 44.0 $rail_end [expr {$band + 9.4}] 3.6 6.0 130.0
+set x 46.0
+foreach {name code clk clkb} {mfa a ck ckb mra a ckb ck mfb b ck ckb mrb b ckb ck} {
+    set gates [list [list code_$code x $clk $clkb] [list code_${code}b xb $clk $clkb]]
+    set x [latch_columns $x _$name $gates $name ${name}b 1 1.5]
+}
+set levels {}
+foreach {net dy} {ck 1.6 x_mra 3.4 x_mfa 3.4 x_mrb 3.4 x_mfb 3.4 code_a 5.2 code_ab 7.0 code_b 8.8
+    code_bb 10.6 xb_mra 12.4 xb_mfa 12.4 xb_mrb 12.4 xb_mfb 12.4 ckb 14.2} {
+    lappend levels $net [expr {$band + 9.4 + $dy}]
+}
+tracks $levels
+foreach net {code_a code_ab code_b code_bb} index {11 12 13 14} {
+    lassign [dict get $row track $net] y x1 x2
+    thin m4 $y 44.0 $x1
+    pin $net m4 44.0 [expr {$y - 0.15}] 44.6 [expr {$y + 0.15}] $index
+}
+set master_row $row
+strap_vias
+
+logic_row 44.0 $rail_end [expr {$band + 35.4}] 3.6 6.0 130.0
+set x 46.0
+foreach {name master clk clkb output} {sfa mfa ckb ck fall_a sra mra ck ckb rise_a
+    sfb mfb ckb ck fall_b srb mrb ck ckb rise_b} {
+    set gates [list [list $master x $clk $clkb] [list ${master}b xb $clk $clkb]]
+    set x [latch_columns $x _$name $gates $output ${output}b 1 1.5]
+}
+set levels {}
+foreach {net dy} {ck 1.6 x_sra 3.4 x_sfa 3.4 x_srb 3.4 x_sfb 3.4 xb_sra 12.4 xb_sfa 12.4 xb_srb 12.4
+    xb_sfb 12.4 ckb 14.2} {
+    lappend levels $net [expr {$band + 35.4 + $dy}]
+}
+tracks $levels
+set slave_row $row
+strap_vias
+
+# masters to slaves between the rows, slaves to the selects below the
+# select row, left of the buffered tracks
+set columns [concat [dict get $master_row columns] [dict get $slave_row columns]]
+foreach name {mra mfa mrb mfb} {
+    track_net $name [expr {$band + 28.0}] $columns
+    track_net ${name}b [expr {$band + 31.0}] $columns
+}
+set columns [concat [dict get $slave_row columns] [dict get $select_row columns]]
+foreach {net dy} {fall_a 55.4 rise_a 55.4 fall_b 55.4 fall_ab 57.2 rise_ab 57.2 fall_bb 57.2
+    rise_b 51.4 rise_bb 53.2} {
+    track_net $net [expr {$band + $dy}] $columns
+}
+
+# clock pair from the chain row down to the divider and up to the dac
+# register, right of the rows, with the vss strap between them
+set row $chain_row
+strap_vias
+foreach net {ck ckb} x [list [expr {$xd - 19.5}] [expr {$xd - 17.5}]] {
+    set upper [lindex [dict get $chain_row track $net] 0]
+    set lower [lindex [dict get $latch_row track $net] 0]
+    set dac [lindex [dict get $select_row track $net] 0]
+    thin m4 $upper 102.0 [expr {$xd - 17.5}]
+    foreach y [list $lower $dac] {
+        thin m4 $y $span1 [expr {$xd - 17.5}]
+        via3 $x $y
+    }
+    via3 $x $upper
+    rect m3 [expr {$x - 0.15}] [expr {$upper - 32.0}] [expr {$x + 0.15}] $dac
+    foreach hold [list $master_row $slave_row] {
+        lassign [dict get $hold track $net] y x1 x2
+        thin m4 $y $x2 $x
+        via3 $x $y
+    }
+}
+
+# clk_fs input: its chain rails carried on to the straps, its clock pair out
+# as ports on feeds like those of the clk_lo2 input
+foreach v {vss vdd} x [list $strap_vss $strap_vdd] {
+    lassign [dict get $chain_row $v] y1 y2
+    set y1 [expr {$y1 + $band}]
+    set y2 [expr {$y2 + $band}]
+    rect m1 [expr {$rail_end + $fs_shift}] $y1 $rail_end $y2
+    rect m2 [expr {$rail_end + $fs_shift}] $y1 $rail_end $y2
+    rect via2 [expr {$x - 0.14}] [expr {$y1 + 0.1}] [expr {$x + 0.14}] [expr {$y2 - 0.1}]
+}
+foreach net {ck ckb} port {ckf ckfb} index {9 10} {
+    set y [expr {[lindex [dict get $chain_row track $net] 0] + $band}]
+    set x2 [expr {$xd - 17.5 + $fs_shift}]
+    thin m4 $y [expr {102.0 + $fs_shift}] $x2
+    pin $port m4 [expr {$x2 - 1.0}] [expr {$y - 0.15}] $x2 [expr {$y + 0.15}] $index
+}
 # fall bias: rvt from vdd, rvb to vss, both to vfall at their upper ends
 lassign [mim 20 95.0 15.0] vf_top vf_bottom
 lassign [resistor 3 25 112.0 37.6] rvt_vdd rvt_vfall
@@ -760,37 +1031,31 @@ hwire m4 $y [expr {$x - 0.26}] [expr {$strap_vdd + 0.26}]
 via3 $strap_vdd $y
 lassign $rvb_vss x y
 stack $x $y
-
-# power: vss below, vdd above, both on met4 across the circuit
-rect m4 0.0 -2.0 [expr {$xd - 15.5}] -0.5
-rect m4 0.0 104.5 [expr {$xd - 15.5}] 106.0
-pin vdd m4 0.0 104.5 4.0 106.0 1
-pin vss m4 0.0 -2.0 4.0 -0.5 2
-foreach x [list $strap_vss $strap_vdd] y {-1.25 105.25} {
-    rect m3 [expr {$x - 0.3}] -2.0 [expr {$x + 0.3}] 106.0
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.5}] [expr {$x + 0.16}] [expr {$y + 0.5}]
-}
-rect via3 44.425 104.75 44.745 105.75
-
-# vss: the bottom plates of the caps and the resistor ends, down the left edge and beside the bias
-rect m3 2.0 [lindex $vb_bottom 1] 6.0 [lindex $sh_bottom 1]
-rect m3 2.0 -2.0 6.0 [lindex $vb_bottom 1]
-rect via3 2.3 -1.75 5.7 -0.75
-rect m3 33.7 -2.0 34.3 [lindex $ref_bottom 1]
-rect via3 33.84 -1.75 34.16 -0.75
-lassign $rbot_vss x y
-stack $x $y
-rect m3 [expr {$x - 0.3}] -2.0 [expr {$x + 0.3}] $y
-rect via3 [expr {$x - 0.16}] -1.75 [expr {$x + 0.16}] -0.75
-rect m3 48.7 -2.0 49.3 66.0
-rect via2 48.86 65.1 49.14 65.9
-rect m1 48.0 65.0 49.4 66.0
-rect via3 48.84 -1.75 49.16 -0.75
-lassign $rvb_vss x y
 rect m3 [expr {$x - 0.3}] -2.0 [expr {$x + 0.3}] $y
 rect via3 [expr {$x - 0.16}] -1.75 [expr {$x + 0.16}] -0.75
 rect m3 88.0 -2.0 102.0 [lindex $vf_bottom 1]
 rect via3 88.3 -1.75 101.7 -0.75
+
+# power: vss below, vdd above, both on met4 across each band and joined by
+# the straps
+foreach base [list 0.0 $band] x1 [list 0.0 [expr {$fs_shift + 2.0}]] {
+    rect m4 $x1 [expr {$base - 2.0}] $rail_end [expr {$base - 0.5}]
+    rect m4 $x1 [expr {$base + 104.5}] $rail_end [expr {$base + 106.0}]
+    foreach x [list $strap_vss $strap_vdd] y {-1.25 105.25} {
+        set y [expr {$base + $y}]
+        rect via3 [expr {$x - 0.16}] [expr {$y - 0.5}] [expr {$x + 0.16}] [expr {$y + 0.5}]
+    }
+}
+pin vdd m4 0.0 104.5 4.0 106.0 1
+pin vss m4 0.0 -2.0 4.0 -0.5 2
+
+# clock pins on the input cells' top plates
+foreach net {clk_lo2 clk_fs} dx [list 0.0 $fs_shift] dy [list 0.0 $band] index {3 4} {
+    set x1 [expr {30.5 + $dx}]
+    set x2 [expr {32.5 + $dx}]
+    rect m4 $x1 [expr {102.0 + $dy}] $x2 [expr {103.8 + $dy}]
+    pin $net m4 $x1 [expr {102.0 + $dy}] $x2 [expr {103.8 + $dy}] $index
+}
 
 load quad_gen
 select top cell

@@ -45,13 +45,13 @@ xr2a vdd ea vss sky130_fd_pr__res_high_po w=0.69 l=10.3 $ about 5.4 kohm, 1 v sw
 xr2b vdd eb vss sky130_fd_pr__res_high_po w=0.69 l=10.3 $ same as xr2a
 
 * sense inverters, ac coupled and held at their threshold by a shorted replica
-xrep vm vm vdd vss quad_gen_inv wn=1.5 wp=3 $ same size as the sense inverters
-xcsa ea sa sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 0.1 pf, ten times the sense gate
+xrep vm vm vdd vss quad_gen_inv wn=1.5 wp=3 $ the sense inverters' ratio at half their size, for half the current
+xcsa ea sa sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 0.1 pf, five times the sense gate
 xcsb eb sb sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ same as xcsa
 xrsa sa vm vss sky130_fd_pr__res_high_po w=0.69 l=40 $ about 19 kohm, 2 ns; two 20 um segments
 xrsb sb vm vss sky130_fd_pr__res_high_po w=0.69 l=40 $ same as xrsa
-xsa sa fa vdd vss quad_gen_inv wn=1.5 wp=3 $ smaller ones are too slow at ss_cold on a 0.5 v swing
-xsb sb fb vdd vss quad_gen_inv wn=1.5 wp=3 $ same as xsa
+xsa sa fa vdd vss quad_gen_inv wn=3 wp=6 $ swing at ss_cold into the drawn chain at 867 mhz, where 1.5/3 stalls
+xsb sb fb vdd vss quad_gen_inv wn=3 wp=6 $ same as xsa
 
 * equal chains to the clock pair
 xa2 fa ga vdd vss quad_gen_inv wn=4 wp=8 $ fan-out about 3 each way

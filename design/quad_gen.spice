@@ -46,17 +46,17 @@ xr2b vdd eb vss sky130_fd_pr__res_high_po w=0.69 l=10.3 $ same as xr2a
 
 * sense inverters, ac coupled and held at their threshold by a shorted replica
 xrep vm vm vdd vss quad_gen_inv wn=1.5 wp=3 $ the sense inverters' ratio at half their size, for half the current
-xcsa ea sa sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 0.1 pf, five times the sense gate
+xcsa ea sa sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 0.1 pf, four times the sense gate
 xcsb eb sb sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ same as xcsa
 xrsa sa vm vss sky130_fd_pr__res_high_po w=0.69 l=40 $ about 19 kohm, 2 ns; two 20 um segments
 xrsb sb vm vss sky130_fd_pr__res_high_po w=0.69 l=40 $ same as xrsa
-xsa sa fa vdd vss quad_gen_inv wn=3 wp=6 $ swing at ss_cold into the drawn chain at 867 mhz, where 1.5/3 stalls
-xsb sb fb vdd vss quad_gen_inv wn=3 wp=6 $ same as xsa
+xsa sa fa vdd vss quad_gen_inv wn=4 wp=8 $ drawn, 1.5/3 into a 4/8 stage stalled at ss_cold at 867 mhz
+xsb sb fb vdd vss quad_gen_inv wn=4 wp=8 $ same as xsa
 
 * equal chains to the clock pair
-xa2 fa ga vdd vss quad_gen_inv wn=4 wp=8 $ fan-out about 3 each way
+xa2 fa ga vdd vss quad_gen_inv wn=2.5 wp=5 $ light, so the sense inverters swing fully at ss_cold
 xa3 ga ckb vdd vss quad_gen_inv wn=12 wp=36 $ the divider's and the register's gates, and half the cross pair
-xb2 fb gb vdd vss quad_gen_inv wn=4 wp=8 $ as xa2
+xb2 fb gb vdd vss quad_gen_inv wn=2.5 wp=5 $ as xa2
 xb3 gb ck vdd vss quad_gen_inv wn=12 wp=36 $ as xa3
 xca ck ckb vdd vss quad_gen_inv wn=1.8 wp=3.6 $ cross pair pulls ck and ckb into step, scaled with xa3
 xcb ckb ck vdd vss quad_gen_inv wn=1.8 wp=3.6 $ same

@@ -538,8 +538,8 @@ load quad_gen_clock
 # the a chain runs to the left as the mirror of the b chain
 logic_row 100.0 $rail_end 80.0 4.0 12.0 130.0
 set x 102.0
-foreach {wn wp nf in net side} {1.8 3.6 1 ck ckb -1 12 36 4 ga ckb -1 4 8 1 fa ga -1 3 6 1 sa fa -1
-    1.5 3 1 vm vm 1 3 6 1 sb fb 1 4 8 1 fb gb 1 12 36 4 gb ck 1 1.8 3.6 1 ckb ck 1} {
+foreach {wn wp nf in net side} {1.8 3.6 1 ck ckb -1 12 36 4 ga ckb -1 2.5 5 1 fa ga -1 4 8 1 sa fa -1
+    1.5 3 1 vm vm 1 4 8 1 sb fb 1 2.5 5 1 fb gb 1 12 36 4 gb ck 1 1.8 3.6 1 ckb ck 1} {
     if {$nf > 1} {
         finger_inverter $x $wn $wp $nf $in $net $side
     } else {

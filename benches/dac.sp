@@ -89,12 +89,13 @@ op
 let vdsat_source = @m.xreplica_source.msky130_fd_pr__pfet_01v8[vdsat]
 let vdsat_cascode = @m.xreplica_cascode.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 
-* twenty-two clock periods, measured from the fourteenth
-tran 2p 38.03n 0 5p
+* thirty-four clock periods, so that quad_gen's clock inputs settle at the cold corners,
+* measured from the twenty-sixth
+tran 2p 58.77n 0 5p
 meas tran vsupply find v(vdd1) at=1n
 let half = 0.5*vsupply
 set half = "$&half"
-let t0 = 22.5n
+let t0 = 43.24n
 set t0 = "$&t0"
 
 * the held copy's gate crossings mark the steps: b moves to outp for +1, back for 0,
@@ -173,16 +174,16 @@ echo "crossing_b_v = $&lowb"
 * the bias cell starts from its operating point, which has been seen to land off its
 * settled state, so its drift over the run is printed as a check
 meas tran pbias_start find v(pbias1) at=5n
-meas tran pbias_end find v(pbias1) at=38n
+meas tran pbias_end find v(pbias1) at=58n
 let drift = (pbias_end - pbias_start)*1e3
 echo "pbias_drift_mv = $&drift"
 
 * common mode and power over one tone period
-meas tran vp avg v(outp1) from=$t0 to=29.414n
-meas tran vn avg v(outn1) from=$t0 to=29.414n
+meas tran vp avg v(outp1) from=$t0 to=50.156n
+meas tran vn avg v(outn1) from=$t0 to=50.156n
 let vcm = (vp + vn)/2
 echo "vcm_v = $&vcm"
-meas tran isup avg i(vsup1) from=$t0 to=29.414n
+meas tran isup avg i(vsup1) from=$t0 to=50.156n
 let pwr = -isup*vsupply*1e3
 echo "dac_mw = $&pwr"
 
@@ -191,10 +192,10 @@ let sda = v(vdd1) - v(xdut1.xhalfa.drain)
 let sdb = v(vdd1) - v(xdut1.xhalfb.drain)
 let cda = v(xdut1.xhalfa.drain) - v(xdut1.xhalfa.tail)
 let cdb = v(xdut1.xhalfb.drain) - v(xdut1.xhalfb.tail)
-meas tran msa min sda from=$t0 to=29.414n
-meas tran msb min sdb from=$t0 to=29.414n
-meas tran mca min cda from=$t0 to=29.414n
-meas tran mcb min cdb from=$t0 to=29.414n
+meas tran msa min sda from=$t0 to=50.156n
+meas tran msb min sdb from=$t0 to=50.156n
+meas tran mca min cda from=$t0 to=50.156n
+meas tran mcb min cdb from=$t0 to=50.156n
 let ms = msa
 if msb < ms
   let ms = msb

@@ -37,12 +37,13 @@ vhold hold 0 0.38
 .control
 save v(vdd) v(clk) i(vmeter_p) i(vmeter_n) v(xdut.swa_p) v(xdut.swa_n) v(xdut.swb_p) v(xdut.swb_n)
 
-* five clock periods to settle, then one tone period (+1, 0, -1, 0)
-tran 2p 18.5n 0 5p
+* twenty-one clock periods for quad_gen's clock inputs to settle, then one tone period
+* (+1, 0, -1, 0)
+tran 2p 46.156n 0 5p
 meas tran vsupply find v(vdd) at=1n
 let half = 0.5*vsupply
 set half = "$&half"
-let t0 = 8.6n
+let t0 = 36.256n
 set t0 = "$&t0"
 
 * gate crossings: b moves to outp for +1 and back for 0, a moves to outn for -1 and back

@@ -46,22 +46,23 @@ xfilter vdd_npath vss cm cm ph1 ph2 ph3 ph4 npath
 * not that of one finger, which would move the conduction level by about 7 mV a sample.
 * The gate ramps slowly during the transient, because a dc sweep of the whole deck
 * falls into gmin stepping at every point at the cold corners.
-vgt gt 0 pwl(0 0.5 27.7n 1.4)
+vgt gt 0 pwl(0 0.5 46.137n 1.4)
 vdt dt 0 0.43
 xvt dt gt cm vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.6 ps=14.6 m=128 mult=128
 
 .control
 save v(clk_lo2) v(vdd) i(vsup) i(vmeter) i(vdt) v(gt) v(xfilter.g1) v(xfilter.g2) v(xfilter.g3) v(xfilter.g4)
 
-* twelve lo periods, measured over the last four
-tran 2p 27.7n 0 5p
+* twenty lo periods, so that the clock input's coupling settles at the cold corners,
+* measured over the last four
+tran 2p 46.137n 0 5p
 meas tran vgon find v(gt) when i(vdt)=-597.3u
 let vth = vgon - 0.38
 let lvl = vgon
 set lvl = "$&lvl"
 echo "switch_vth_v = $&vth"
 echo "conduction_level_v = $lvl"
-let t0 = 18.5n
+let t0 = 36.937n
 set t0 = "$&t0"
 meas tran vsupply find v(vdd) at=1n
 let l20 = 0.2*vsupply
@@ -168,10 +169,10 @@ echo "lo_rise_to_boundary_ps = $&lo_rise"
 echo "lo_fall_to_boundary_ps = $&lo_fall"
 
 * power over four lo periods
-meas tran isup avg i(vsup) from=$t0 to=27.7n
+meas tran isup avg i(vsup) from=$t0 to=46.137n
 let pwr = -isup*vsupply*1e3
 echo "quad_gen_mw = $&pwr"
-meas tran istages avg i(vmeter) from=$t0 to=27.7n
+meas tran istages avg i(vmeter) from=$t0 to=46.137n
 let pstages = istages*vsupply*1e3
 echo "npath_stages_mw = $&pstages"
 

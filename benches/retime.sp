@@ -41,10 +41,10 @@ save v(xdut.ckf) v(xdut.ckfb) v(xdut.xquad.ck) v(xdut.xquad.ckb)
 + v(xdut.xdac.swa_p) v(xdut.xdac.swa_n) v(xdut.xdac.swb_p) v(xdut.xdac.swb_n)
 + v(xdut.xnpath.g1) v(xdut.xnpath.g2) v(xdut.xnpath.g3) v(xdut.xnpath.g4) v(vdd)
 
-* 40 ns for the clock inputs' coupling to settle at the cold corners, then about four and a
-* half common periods measured
-tran 5p 56n 0 10p
-let t0 = 40n
+* seventeen common periods, the last four and a half measured, once the clock inputs'
+* coupling has settled at the cold corners
+tran 5p 58.741n 0 10p
+let t0 = 42.741n
 set t0 = "$&t0"
 let ts = 1.72843e-9
 meas tran vsupply find v(vdd) at=1n

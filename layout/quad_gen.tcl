@@ -284,14 +284,20 @@ proc finger_inverter {xc wn wp nf in out {side 1}} {
     vwire m3 $xo $y1 $y2
     terminal $out $xo $y1
 
-    # gate frames, joined through the channel and at the left, because the
-    # fingers take their gate contacts on alternate sides
-    set xf [expr {$x1 - 0.65}]
-    set bottom [gate_line $n $yn $fn -1 $xf $x2]
-    gate_line $n $yn $fn 1 $xf $x2
-    gate_line $p $yp $fp -1 $xf $x2
-    set top [gate_line $p $yp $fp 1 $xf $x2]
-    rect m1 $xf [expr {$bottom - 0.2}] [expr {$xf + 0.3}] [expr {$top + 0.2}]
+    # gate frames, joined through the channel and on the input's side,
+    # because the fingers take their gate contacts on alternate sides
+    if {$side > 0} {
+        set xf [expr {$x1 - 0.65}]
+        set xe $x2
+    } else {
+        set xf [expr {$x2 + 0.65}]
+        set xe $x1
+    }
+    set bottom [gate_line $n $yn $fn -1 $xf $xe]
+    gate_line $n $yn $fn 1 $xf $xe
+    gate_line $p $yp $fp -1 $xf $xe
+    set top [gate_line $p $yp $fp 1 $xf $xe]
+    rect m1 $xf [expr {$bottom - 0.2}] [expr {$xf + $side * 0.3}] [expr {$top + 0.2}]
     set xi [expr {$xc - $side * 0.6}]
     rect m1 [expr {$xi - 0.145}] [expr {$ntop + 0.16}] [expr {$xi + 0.145}] [expr {$pbot - 0.205}]
     set ym [expr {$ntop + 1.3}]
@@ -549,6 +555,14 @@ foreach {wn wp nf in net side} {1.8 3.6 1 ck ckb -1 12 36 4 ga ckb -1 2.5 5 1 fa
 }
 tracks {sa 81.2 vm 82.1 sb 83.0 fa 91.0 fb 91.0 ga 91.9 gb 91.9 ck 95.0 ckb 98.6}
 set chain_row $row
+
+# ck's columns run on under the ckb track, as ckb's pass under the ck
+# track, so that both clocks carry the same column length
+set y [lindex [dict get $row track ckb] 0]
+foreach t [dict get $row columns] {
+    lassign $t net x yt
+    if {$net eq "ck"} {vwire m3 $x $yt [expr {$y + 0.26}]}
+}
 
 # input pairs: dummy, n1a, n1b, n2a, n2b, dummy, each of two 5 um fingers,
 # with the tail mirror below and the load resistors above in the same order
@@ -931,9 +945,12 @@ foreach {name code clk clkb} {mfa a ck ckb mra a ckb ck mfb b ck ckb mrb b ckb c
     set gates [list [list code_$code x $clk $clkb] [list code_${code}b xb $clk $clkb]]
     set x [latch_columns $x _$name $gates $name ${name}b 1 1.5]
 }
+# ckb takes the lower track and ck the upper one, the other way round from
+# the divider and select rows, so that neither clock's gate columns are the
+# longer ones overall
 set levels {}
-foreach {net dy} {ck 1.6 x_mra 3.4 x_mfa 3.4 x_mrb 3.4 x_mfb 3.4 code_a 5.2 code_ab 7.0 code_b 8.8
-    code_bb 10.6 xb_mra 12.4 xb_mfa 12.4 xb_mrb 12.4 xb_mfb 12.4 ckb 14.2} {
+foreach {net dy} {ckb 1.6 x_mra 3.4 x_mfa 3.4 x_mrb 3.4 x_mfb 3.4 code_a 5.2 code_ab 7.0 code_b 8.8
+    code_bb 10.6 xb_mra 12.4 xb_mfa 12.4 xb_mrb 12.4 xb_mfb 12.4 ck 14.2} {
     lappend levels $net [expr {$band + 9.4 + $dy}]
 }
 tracks $levels
@@ -953,8 +970,8 @@ foreach {name master clk clkb output} {sfa mfa ckb ck fall_a sra mra ck ckb rise
     set x [latch_columns $x _$name $gates $output ${output}b 1 1.5]
 }
 set levels {}
-foreach {net dy} {ck 1.6 x_sra 3.4 x_sfa 3.4 x_srb 3.4 x_sfb 3.4 xb_sra 12.4 xb_sfa 12.4 xb_srb 12.4
-    xb_sfb 12.4 ckb 14.2} {
+foreach {net dy} {ckb 1.6 x_sra 3.4 x_sfa 3.4 x_srb 3.4 x_sfb 3.4 xb_sra 12.4 xb_sfa 12.4 xb_srb 12.4
+    xb_sfb 12.4 ck 14.2} {
     lappend levels $net [expr {$band + 35.4 + $dy}]
 }
 tracks $levels
@@ -975,7 +992,8 @@ foreach {net dy} {fall_a 55.4 rise_a 55.4 fall_b 55.4 fall_ab 57.2 rise_ab 57.2 
 }
 
 # clock pair from the chain row down to the divider and up to the dac
-# register, right of the rows, with the vss strap between them
+# register, right of the rows, with the vss strap between them. Every
+# track of the pair runs on to the ckb column.
 set row $chain_row
 strap_vias
 foreach net {ck ckb} x [list [expr {$xd - 19.5}] [expr {$xd - 17.5}]] {
@@ -988,10 +1006,18 @@ foreach net {ck ckb} x [list [expr {$xd - 19.5}] [expr {$xd - 17.5}]] {
         via3 $x $y
     }
     via3 $x $upper
-    rect m3 [expr {$x - 0.15}] [expr {$upper - 32.0}] [expr {$x + 0.15}] $dac
+    rect m3 [expr {$x - 0.15}] $lower [expr {$x + 0.15}] $dac
+
+    # ck's column runs on through the select row as a dummy, since ckb's
+    # lies between both straps and ck's beside the vss strap alone
+    if {$net eq "ck"} {
+        set y [lindex [dict get $select_row track ckb] 0]
+        rect m3 [expr {$x - 0.15}] $dac [expr {$x + 0.15}] [expr {$y + 0.26}]
+    }
+
     foreach hold [list $master_row $slave_row] {
         lassign [dict get $hold track $net] y x1 x2
-        thin m4 $y $x2 $x
+        thin m4 $y $x2 [expr {$xd - 17.5}]
         via3 $x $y
     }
 }

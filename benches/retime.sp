@@ -35,7 +35,7 @@ ctest test 0 2p
 .option klu
 
 .control
-save v(xdut.ckf) v(xdut.ckfb) v(xdut.xquad.ck) v(xdut.xquad.ckb)
+save v(xdut.ckf) v(xdut.ckfb) v(xdut.xquad.ckr) v(xdut.xquad.ckbr)
 + v(xdut.xdac.minus) v(xdut.xdac.minusb) v(xdut.xdac.plus) v(xdut.xdac.plusb)
 + v(xdut.code_a) v(xdut.code_ab) v(xdut.code_b) v(xdut.code_bb)
 + v(xdut.xdac.swa_p) v(xdut.xdac.swa_n) v(xdut.xdac.swb_p) v(xdut.xdac.swb_n)
@@ -102,9 +102,9 @@ end
 let capture_setup = setup
 let capture_hold = hold
 
-* register margins in quad_gen, whose masters close on both ck edges, so that every
-* edge counts, the one after each code change for setup and the one before it for hold
-let clock = v(xdut.xquad.ck) - v(xdut.xquad.ckb)
+* register margins in quad_gen, whose masters close on both edges of the delayed clock pair,
+* so that every edge counts, the one after each code change for setup and the one before it for hold
+let clock = v(xdut.xquad.ckr) - v(xdut.xquad.ckbr)
 let setup = 1
 let hold = 1
 let k = 1

@@ -181,16 +181,22 @@ xr4 s4 ph4 vss quad_gen_run
 * half periods of ck, half way between two ck edges, and the register's output moves on the
 * second ck edge after each change, through the select alone as a divider output moves
 * through its latch. Its path from there to the dac switch stages copies the phase path
-* gate for gate.
-xmra code_a code_ab ckb ck mra mrab vdd vss quad_gen_hold
-xsra mra mrab ck ckb rise_a rise_ab vdd vss quad_gen_hold
-xmfa code_a code_ab ck ckb mfa mfab vdd vss quad_gen_hold
-xsfa mfa mfab ckb ck fall_a fall_ab vdd vss quad_gen_hold
+* gate for gate. The flip-flops run on a delayed copy of the clock pair, since their outputs
+* wait half a period for the select, which moves their sampling later without moving the dac
+* edges and leaves the codes' arrival near the middle of the window.
+xdr1 ck ckd vdd vss quad_gen_inv wn=1 wp=2 $ minimum, for delay
+xdr2 ckd ckr vdd vss quad_gen_inv wn=2.5 wp=5 $ eight latch gate pairs
+xdb1 ckb ckbd vdd vss quad_gen_inv wn=1 wp=2 $ as xdr1
+xdb2 ckbd ckbr vdd vss quad_gen_inv wn=2.5 wp=5 $ as xdr2
+xmra code_a code_ab ckbr ckr mra mrab vdd vss quad_gen_hold
+xsra mra mrab ckr ckbr rise_a rise_ab vdd vss quad_gen_hold
+xmfa code_a code_ab ckr ckbr mfa mfab vdd vss quad_gen_hold
+xsfa mfa mfab ckbr ckr fall_a fall_ab vdd vss quad_gen_hold
 xea fall_a fall_ab rise_a rise_ab ck ckb ea eab vdd vss quad_gen_select
-xmrb code_b code_bb ckb ck mrb mrbb vdd vss quad_gen_hold
-xsrb mrb mrbb ck ckb rise_b rise_bb vdd vss quad_gen_hold
-xmfb code_b code_bb ck ckb mfb mfbb vdd vss quad_gen_hold
-xsfb mfb mfbb ckb ck fall_b fall_bb vdd vss quad_gen_hold
+xmrb code_b code_bb ckbr ckr mrb mrbb vdd vss quad_gen_hold
+xsrb mrb mrbb ckr ckbr rise_b rise_bb vdd vss quad_gen_hold
+xmfb code_b code_bb ckr ckbr mfb mfbb vdd vss quad_gen_hold
+xsfb mfb mfbb ckbr ckr fall_b fall_bb vdd vss quad_gen_hold
 xeb fall_b fall_bb rise_b rise_bb ck ckb eb ebb vdd vss quad_gen_select
 
 * polarity buffers as the divider's, each loaded by a spare gate input as the second phase gate

@@ -938,45 +938,72 @@ set x [expr {$xd + [dict get $buses vfall]}]
 rect m3 [expr {$x - 0.15}] 1.8 [expr {$x + 0.15}] [expr {$band + 4 * $slot - 2.0}]
 
 # dac register: the masters in a row on slot 0's rails, the slaves in a
-# row on slot 1's rails, the latches of each code bit side by side
-logic_row 44.0 $rail_end [expr {$band + 9.4}] 3.6 6.0 130.0
-set x 46.0
-foreach {name code clk clkb} {mfa a ck ckb mra a ckb ck mfb b ck ckb mrb b ckb ck} {
+# row on slot 1's rails, the latches of each code bit side by side, and the
+# delay chains at the right end, first stages with the masters and second
+# stages with the slaves. The rows start close to the clk_fs input's bias
+# resistor, so that the chains fit between the latches and the clock columns.
+logic_row 41.0 $rail_end [expr {$band + 9.4}] 3.6 6.0 130.0
+set x 43.0
+foreach {name code clk clkb} {mfa a ckr ckbr mra a ckbr ckr mfb b ckr ckbr mrb b ckbr ckr} {
     set gates [list [list code_$code x $clk $clkb] [list code_${code}b xb $clk $clkb]]
     set x [latch_columns $x _$name $gates $name ${name}b 1 1.5]
 }
-# ckb takes the lower track and ck the upper one, the other way round from
-# the divider and select rows, so that neither clock's gate columns are the
-# longer ones overall
+
+# the two chains mirrored about the gap between them
+set chain_left [expr {$x + 1.0}]
+set chain_right [expr {$x + 4.0}]
+inverter_column $chain_left 1 2 ck ckd 0.15 -1
+inverter_column $chain_right 1 2 ckb ckbd
+
+# ckbr takes the lower track and ckr the upper one here, the other way round
+# in the slave row, so that neither gets the longer gate columns
 set levels {}
-foreach {net dy} {ckb 1.6 x_mra 3.4 x_mfa 3.4 x_mrb 3.4 x_mfb 3.4 code_a 5.2 code_ab 7.0 code_b 8.8
-    code_bb 10.6 xb_mra 12.4 xb_mfa 12.4 xb_mrb 12.4 xb_mfb 12.4 ck 14.2} {
+foreach {net dy} {ckbr 1.6 x_mra 3.4 x_mfa 3.4 x_mrb 3.4 x_mfb 3.4 code_a 5.2 code_ab 7.0 code_b 8.8
+    code_bb 10.6 xb_mra 12.4 xb_mfa 12.4 xb_mrb 12.4 xb_mfb 12.4 ckr 14.2 ck 5.2 ckb 7.0} {
     lappend levels $net [expr {$band + 9.4 + $dy}]
 }
 tracks $levels
 foreach net {code_a code_ab code_b code_bb} index {11 12 13 14} {
     lassign [dict get $row track $net] y x1 x2
-    thin m4 $y 44.0 $x1
-    pin $net m4 44.0 [expr {$y - 0.15}] 44.6 [expr {$y + 0.15}] $index
+    thin m4 $y 41.0 $x1
+    pin $net m4 41.0 [expr {$y - 0.15}] 41.6 [expr {$y + 0.15}] $index
 }
 set master_row $row
 strap_vias
 
-logic_row 44.0 $rail_end [expr {$band + 35.4}] 3.6 6.0 130.0
-set x 46.0
-foreach {name master clk clkb output} {sfa mfa ckb ck fall_a sra mra ck ckb rise_a
-    sfb mfb ckb ck fall_b srb mrb ck ckb rise_b} {
+logic_row 41.0 $rail_end [expr {$band + 35.4}] 3.6 6.0 130.0
+set x 43.0
+foreach {name master clk clkb output} {sfa mfa ckbr ckr fall_a sra mra ckr ckbr rise_a
+    sfb mfb ckbr ckr fall_b srb mrb ckr ckbr rise_b} {
     set gates [list [list $master x $clk $clkb] [list ${master}b xb $clk $clkb]]
     set x [latch_columns $x _$name $gates $output ${output}b 1 1.5]
 }
+inverter_column $chain_left 2.5 5 ckd ckr
+inverter_column $chain_right 2.5 5 ckbd ckbr 0.15 -1
 set levels {}
-foreach {net dy} {ckb 1.6 x_sra 3.4 x_sfa 3.4 x_srb 3.4 x_sfb 3.4 xb_sra 12.4 xb_sfa 12.4 xb_srb 12.4
-    xb_sfb 12.4 ck 14.2} {
+foreach {net dy} {ckr 1.6 x_sra 3.4 x_sfa 3.4 x_srb 3.4 x_sfb 3.4 xb_sra 12.4 xb_sfa 12.4 xb_srb 12.4
+    xb_sfb 12.4 ckbr 14.2} {
     lappend levels $net [expr {$band + 35.4 + $dy}]
 }
 tracks $levels
 set slave_row $row
 strap_vias
+
+# first stages up to the second, jogging on a free level of the master row
+set columns [concat [dict get $master_row columns] [dict get $slave_row columns]]
+foreach net {ckd ckbd} {
+    track_net $net [expr {$band + 18.2}] $columns
+}
+
+# second stages down to the masters' tracks, both columns up to the slaves'
+# upper track, so ckr's runs on past its output as a dummy
+set y2 [expr {[lindex [dict get $slave_row track ckbr] 0] + 0.26}]
+foreach net {ckr ckbr} x [list [expr {$chain_left + 0.95}] [expr {$chain_right - 0.95}]] {
+    lassign [dict get $master_row track $net] y x1 x2
+    thin m4 $y $x2 $x
+    via3 $x $y
+    vwire m3 $x [expr {$y - 0.26}] $y2
+}
 
 # masters to slaves between the rows, slaves to the selects below the
 # select row, left of the buffered tracks
@@ -1008,18 +1035,17 @@ foreach net {ck ckb} x [list [expr {$xd - 19.5}] [expr {$xd - 17.5}]] {
     via3 $x $upper
     rect m3 [expr {$x - 0.15}] $lower [expr {$x + 0.15}] $dac
 
-    # ck's column runs on through the select row as a dummy, since ckb's
-    # lies between both straps and ck's beside the vss strap alone
+    # ck's column runs on through the select row to the top of the band as
+    # a dummy, since ckb's lies between both straps and ck's beside the vss
+    # strap alone, and ckb has the longer gate columns in the other rows
     if {$net eq "ck"} {
-        set y [lindex [dict get $select_row track ckb] 0]
-        rect m3 [expr {$x - 0.15}] $dac [expr {$x + 0.15}] [expr {$y + 0.26}]
+        rect m3 [expr {$x - 0.15}] $dac [expr {$x + 0.15}] [expr {$band + 104.0}]
     }
 
-    foreach hold [list $master_row $slave_row] {
-        lassign [dict get $hold track $net] y x1 x2
-        thin m4 $y $x2 [expr {$xd - 17.5}]
-        via3 $x $y
-    }
+    # feed of the first stage in the master row
+    lassign [dict get $master_row track $net] y x1 x2
+    thin m4 $y $x2 [expr {$xd - 17.5}]
+    via3 $x $y
 }
 
 # clk_fs input: its chain rails carried on to the straps, its clock pair out

@@ -184,10 +184,10 @@ xr4 s4 ph4 vss quad_gen_run
 * gate for gate. The flip-flops run on a delayed copy of the clock pair, since their outputs
 * wait half a period for the select, which moves their sampling later without moving the dac
 * edges and leaves the codes' arrival near the middle of the window.
-xdr1 ck ckd vdd vss quad_gen_inv wn=1 wp=2 $ minimum, for delay
-xdr2 ckd ckr vdd vss quad_gen_inv wn=2.5 wp=5 $ eight latch gate pairs
-xdb1 ckb ckbd vdd vss quad_gen_inv wn=1 wp=2 $ as xdr1
-xdb2 ckbd ckbr vdd vss quad_gen_inv wn=2.5 wp=5 $ as xdr2
+xdr1 ck ckd vdd vss quad_gen_inv wn=3 wp=6 $ short delay, so the select still finds each flip-flop settled at ss_cold
+xdr2 ckd ckr vdd vss quad_gen_inv wn=3 wp=6 $ eight latch gate pairs, widest the hold rows take
+xdb1 ckb ckbd vdd vss quad_gen_inv wn=3 wp=6 $ as xdr1
+xdb2 ckbd ckbr vdd vss quad_gen_inv wn=3 wp=6 $ as xdr2
 xmra code_a code_ab ckbr ckr mra mrab vdd vss quad_gen_hold
 xsra mra mrab ckr ckbr rise_a rise_ab vdd vss quad_gen_hold
 xmfa code_a code_ab ckr ckbr mfa mfab vdd vss quad_gen_hold

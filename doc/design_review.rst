@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work (R1 to R9), the first transistor-level landing was reviewed against it (R10 to R17), and the revised plan was reviewed once more (R18 to R23). Each finding below is named by its number in that review, with the fix that the design carries and the bench or test that covers it. Benches named here are in ``signoff/rfdac.toml`` and run at tt, ss_cold, ss_hot and ff_cold; those in ``signoff/crossed.toml`` run at the six crossed corners.
+The plan was reviewed before design work (R1 to R9), the first transistor-level landing was reviewed against it (R10 to R17), the revised plan was reviewed once more (R18 to R23), and R24 was found in a whole-circuit run with quad_gen extracted. Each finding below is named by its number in that review, with the fix that the design carries and the bench or test that covers it. Benches named here are in ``signoff/rfdac.toml`` and run at tt, ss_cold, ss_hot and ff_cold; those in ``signoff/crossed.toml`` run at the six crossed corners.
 
 .. list-table::
    :header-rows: 1
@@ -15,7 +15,7 @@ The plan was reviewed before design work (R1 to R9), the first transistor-level 
    * - R1
      - The filter folds the 9fs/4 image onto fc, so the carrier falls by up to 3 dB when the DAC edges sit mid-phase instead of on a phase boundary.
      - high
-     - The DAC clock path in ``dac_cell`` is built from the same stage types as ``quad_gen``'s, and the clk_lo2 skew at the pins is given with the top-level ports.
+     - The DAC register sits in ``quad_gen`` on the divider's clock pair, and its path to the switch stages copies the phase path in the drawing and the schematic.
      - ``system.edge_offset_ps`` (project row ``edge_offset``, -50 to 0 ps) and the carrier rows.
    * - R2
      - A model stepping on the 576 ps phase grid puts every DAC edge on a boundary and reads the carrier 1.9 to 3.3 dB high.
@@ -127,3 +127,8 @@ The plan was reviewed before design work (R1 to R9), the first transistor-level 
      - high
      - The whole-circuit benches run the gate netlist in d_cosim with Icarus on the bench's pins, then the analog blocks behind the kit's buffer cells on up and dn. The sequencer's function stays at transistor level in ``sequencer_gates`` at every corner, its timing in ``retime``, and its supply power in a short transistor-level deck that the system bench adds.
      - CPU time of the system and rejection benches; ``sequencer_gates``, ``retime_setup``, ``retime_hold`` and ``supply_power``.
+   * - R24
+     - Benches simulated quad_gen's schematic, so its drawing's slower clock path went unseen: DAC edges 242 ps into a phase, carrier -16.56 dBm at tt.
+     - high
+     - As R1. Every bench simulates quad_gen's extraction.
+     - ``edge_offset`` and the carrier rows.

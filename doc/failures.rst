@@ -202,3 +202,12 @@ Switch contacts outside the device model
 
 Edge offset with the drawn filter
    The same wiring delays the phases at the switches, which the DAC's clock path does not copy. With clk_lo2 8 ps after clk_fs, the edge offset moved from -20 to -42 ps at tt and from -29 to -61 ps at ss_cold (``retime`` bench), against the -50 to 0 ps window. clk_lo2 now leads clk_fs by 18 ps at the pins, which moves every offset about 26 ps toward the boundaries.
+
+DAC edges inside a phase with the drawn quad_gen
+   With quad_gen's merged extraction put into the ``system``, ``rejection`` and ``retime`` benches (clk_lo2 18 ps ahead of clk_fs at the pins), the carrier read -16.56 dBm at tt against -15 and the DAC edges fell +241.9 ps after the nearest phase boundary (``system`` bench, tt). The DAC's retiming clock came from a schematic copy of quad_gen's clock input, latches and drivers inside dac_cell, which the drawn quad_gen no longer matched. A probe deck put the delay from the clk_lo2 pin to the clock pair at 398, 793, 580 and 274 ps on the extraction against 220, 370, 328 and 150 ps on the schematic (tt, ss_cold, ss_hot, ff_cold), so no pin skew could serve every corner. These runs were made on a branch in an earlier session, and their folders are gone.
+
+   The DAC register now sits in quad_gen on the divider's own clock pair. Each code rail has a flip-flop for each ck edge and a select latch, which is the divider latch with a second input pair, so that the register's output leaves through one latch after a ck edge as a divider output does. From there to the switch stages the path copies the phase path in the drawing as in the schematic: polarity buffers loaded by a spare gate input, the light stages and the 1.5 mm runs. dac_cell keeps only the decode, a capture register on the falling clk_fs edge from a second copy of quad_gen's drawn clock input, and the two stages at the switches. On the schematic the edges then lay 18.7 ps (tt) and 25.6 ps (ss_cold) ahead of the boundaries (``retime`` bench, schematic quad_gen). A first drawing of a lighter register, two holding latches and the select, put them at -3.4 ps at tt but 157 ps off at ss_cold (branch of the earlier session, extracted), because a holding latch opened late was still settling when the select passed it.
+
+   Drawn and extracted, the flip-flop register brought the tt carrier back to -14.10 dBm with the edges 16.5 ps ahead (``system`` bench, tt), but at ss_cold the clock input no longer divided. Its 1.5/3 um sense inverters, AC-coupled at their threshold, reached only about 1.1 V into the new 4/8 um stages and the drawn wiring at 867.84 MHz, so ck never rose (probe deck on the ``retime`` deck at ss_cold). Sense inverters of 3/6 um were not enough. Sense inverters of 4/8 um into 2.5/5 um stages swing fully. The clock input still takes about 30 ns at ss_cold for its coupling to settle after the clocks start (the clock pair's halves moved from 466 and 676 ps at 19 ns to within 2 ps of their final 564 and 588 ps at 35 ns, probe deck), so the ``retime``, ``quad_gen``, ``dac`` and ``dac_mismatch`` decks now measure from 36 to 43 ns. The remaining 24 ps of duty error came from unequal wiring on ck and ckb (122.1 and 136.7 fF extracted) and on the chains' ga and gb, which the drawing now equalises (131.0 and 131.4 fF).
+
+   The register's setup then read 56 ps at ss_cold and 101 ps at ss_hot against 100 (``retime`` bench, extracted), because the codes reach the register late in the window at the slow corners. The flip-flops now run on a copy of the clock pair delayed by two inverters. Their outputs wait half a period for the select, so this moves their sampling later without moving the DAC edges. With the flip-flops also off ck and ckb, whose wiring fell to 88.5 and 88.4 fF, a scratch copy of the extraction gave a setup of 187.5 ps and a hold of 303.8 ps at ss_cold. The first of the two switch stages in dac_cell then got a stronger pull-down (60 against 30 um), with the dummy load beside it cut by the same width so that the run's load stays that of the first npath stage. This moves the DAC edges about 13 ps earlier at tt and ss_cold (scratch runs of the ``retime`` deck).

@@ -952,8 +952,8 @@ foreach {name code clk clkb} {mfa a ckr ckbr mra a ckbr ckr mfb b ckr ckbr mrb b
 # the two chains mirrored about the gap between them
 set chain_left [expr {$x + 1.0}]
 set chain_right [expr {$x + 4.0}]
-inverter_column $chain_left 1 2 ck ckd 0.15 -1
-inverter_column $chain_right 1 2 ckb ckbd
+inverter_column $chain_left 3 6 ck ckd 0.15 -1
+inverter_column $chain_right 3 6 ckb ckbd
 
 # ckbr takes the lower track and ckr the upper one here, the other way round
 # in the slave row, so that neither gets the longer gate columns
@@ -978,8 +978,8 @@ foreach {name master clk clkb output} {sfa mfa ckbr ckr fall_a sra mra ckr ckbr 
     set gates [list [list $master x $clk $clkb] [list ${master}b xb $clk $clkb]]
     set x [latch_columns $x _$name $gates $output ${output}b 1 1.5]
 }
-inverter_column $chain_left 2.5 5 ckd ckr
-inverter_column $chain_right 2.5 5 ckbd ckbr 0.15 -1
+inverter_column $chain_left 3 6 ckd ckr
+inverter_column $chain_right 3 6 ckbd ckbr 0.15 -1
 set levels {}
 foreach {net dy} {ckr 1.6 x_sra 3.4 x_sfa 3.4 x_srb 3.4 x_sfb 3.4 xb_sra 12.4 xb_sfa 12.4 xb_srb 12.4
     xb_sfb 12.4 ckbr 14.2} {

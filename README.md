@@ -5,15 +5,19 @@ bist-rf-dac is a 433.92 MHz direct-digital-to-RF transmitter IP for a sensor-nod
 ```
  data_up/dn --+
  mode[1:0] ---+--> sequencer --up,dn--> dac_cell ---outp/outn---+--> load: 100 ohm diff, 1 pF per side
- rst_n -------+       ^                   ^   ^                  |
- clk_fs --------------+-------------------+   | pbias, pcas      +--> npath <-- ph1..ph4 -- quad_gen <-- clk_lo2
-                                              |                  |
-                                            bias --pdet--------> +--> detector --> test
+ rst_n -------+       ^                  |    ^   ^             |
+ clk_fs --------------+---+      code_*  |    |   | pbias, pcas +--> npath <-- ph1..ph4 --+
+                          v              v    |   |             |                         |
+ clk_lo2 ------------> quad_gen --------------+  bias --pdet--> +--> detector --> test    |
+                          |   ckf, dac_*                                                  |
+                          +---------------------------------------------------------------+
 ```
+
+quad_gen divides clk_lo2 into the four phases and also holds the DAC's register on the same clock, so that the DAC edges leave it through a copy of the phase path. dac_cell decodes the sequencer's codes and captures them on the falling clk_fs edge, from a second copy of quad_gen's clock input (ckf), for that register.
 
 ## Results
 
-All figures below come from one `signoff run` of each configuration in a clean clone under `.ci/run` (commit 3b41748, on the 8-core machine of this landing; earlier runs on 9f79c8b and 222dcbf, with the same design, gave the same figures). npath is simulated from its extracted layout in every bench of `signoff/rfdac.toml` and `signoff/crossed.toml`: Magic's capacitance-only extraction, with parallel fingers and capacitor units merged into one instance each by `python/rfdac/merge.py`, and every strap and trunk segment a kit metal resistor. Magic extracts no capacitance under a metal resistor's marker, so the coupling of npath's stacked output trunks (0.27 pF, a hand estimate from their overlap) stands in at the top. quad_gen is drawn and passes DRC, LVS and extraction in `signoff/core.toml`, but its extracted netlist misses its phase rows at the slow corners, so the benches still simulate its schematic, with each phase run's 165 fF of body capacitance stood in at the top. The other blocks are schematics with junction areas and estimated wire loads, and the sequencer is its gate netlist (at transistor level in the short benches, as logic in the whole-circuit ones, whose supply power adds the sequencer's from a short transistor-level run). Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_cold (1.98 V, -40 C), with resistors and capacitors high at the slow corners and low at the fast one.
+All figures below come from one `signoff run` of each configuration in a clean clone under `.ci/run` (commit 3b41748, on the 8-core machine of this landing; earlier runs on 9f79c8b and 222dcbf, with the same design, gave the same figures). npath is simulated from its extracted layout in every bench of `signoff/rfdac.toml` and `signoff/crossed.toml`: Magic's capacitance-only extraction, with parallel fingers and capacitor units merged into one instance each by `python/rfdac/merge.py`, and every strap and trunk segment a kit metal resistor. Magic extracts no capacitance under a metal resistor's marker, so the coupling of npath's stacked output trunks (0.27 pF, a hand estimate from their overlap) stands in at the top. quad_gen is simulated from its extracted layout in the same way in every bench, with the 165 fF of body capacitance of each of its eight 1.5 mm runs stood in at the top. The other blocks are schematics with junction areas and estimated wire loads, and the sequencer is its gate netlist (at transistor level in the short benches, as logic in the whole-circuit ones, whose supply power adds the sequencer's from a short transistor-level run). Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_cold (1.98 V, -40 C), with resistors and capacitors high at the slow corners and low at the fast one.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -106,15 +110,17 @@ The top subcircuit `rfdac` in `design/rfdac.spice` connects the blocks.
 | port | direction | description |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
-| clk_fs | input | 578.56 MHz, CMOS level |
-| clk_lo2 | input | 867.84 MHz, CMOS level, phase-locked to clk_fs with the skew given below |
+| clk_fs | input | 578.56 MHz, CMOS level, driven through 50 ohm with 50 ps edges |
+| clk_lo2 | input | 867.84 MHz, CMOS level, driven as clk_fs and phase-locked to it as given below |
 | rst_n | input | sequencer reset, active low |
 | mode1, mode0 | input | 00 bench data, 01 zero code, 10 full tone, 11 half density; static |
 | data_up, data_dn | input | bench code at fs: (1,0) is +1, (0,1) is -1, (0,0) and (1,1) are 0 |
 | outp, outn | output | RF output to the PA driver |
 | test | output | detector DC level |
 
-clk_lo2 must be phase-locked to clk_fs so that every clk_fs rising edge at the pins has a clk_lo2 edge, rising and falling in turn, 18 ps ahead of it. This skew puts the DAC edges 10 to 43 ps ahead of the phase boundaries over the corners, with the filter drawn and extracted. The benches apply it as the parameter `skew` (positive when clk_lo2 leads).
+clk_lo2 must be phase-locked to clk_fs so that every clk_fs rising edge at the pins meets a clk_lo2 edge, rising and falling in turn. The DAC edges follow quad_gen's own clock, so this relation sets only the margins of the DAC's capture and register. The benches drive the two edges together (the parameter `skew` is 0, positive when clk_lo2 leads), where the register keeps SETUP_HOLD over the corners (`retime` bench). After the clocks start, quad_gen's AC-coupled clock inputs take about 30 ns at ss_cold to settle their duty cycle, and the benches measure after 36 to 43 ns.
+
+Every figure in this README holds for each clock pin driven through 50 ohm with 50 ps edges. Slower edges are not covered. With a kit sky130_fd_sc_hd__clkbuf_8 driving each pin from the corner's supply, the carrier at ss_cold fails its row.
 
 ## Layout of the repository
 

@@ -88,7 +88,7 @@ Figures in bold miss their budget, and each stands in `signoff/pending` with its
 
 The clean-clone run of `.ci/run` on 3b41748 took 204.1 CPU-minutes (user plus system, printed at its end) on this machine, against 184.7 on 222dcbf and 177.0 on 9f79c8b with the same design, so the machine's speed varies between runs. Right after the 3b41748 run, the first landed tt system run (commit c935d60) took 39.9 CPU-minutes here, against 11.0 where it landed (37.8 when first measured). That puts the budget on this machine at 218 CPU-minutes for `.ci/run` and 16.3 for a bench's slowest corner, and the run comes to about 56.3 CPU-minutes on the machine where that run landed. The slowest bench corner, system at ff_cold, took 14.9 CPU-minutes in the same hour, run beside the landed tt run on an otherwise idle machine. That is about 4.1 there. An earlier single run on the idle machine took 10.8 CPU-minutes.
 
-npath is drawn by `layout/npath.tcl` and quad_gen by `layout/quad_gen.tcl`, both sourced by `layout/core.tcl` (plot in `doc/layout.png`), and `signoff/core.toml` passes DRC (Magic and KLayout), LVS and extraction on both (same run). npath takes 0.637 mm2 with 51.1 pF of extracted wiring, and the straps of its worst filter path hold 0.035, 0.055 and 0.022 ohm of metal at tt, ss_hot and ff_cold (`path_metal`, extracted). quad_gen takes 0.060 mm2 with 1.82 pF of wiring, and each of its 1.5 mm phase runs measures 23.2, 36.3 and 14.8 ohm there (`phase_line`, extracted). The two are separate cells, and the floorplan that joins them to the rest of the IP is not drawn.
+npath is drawn by `layout/npath.tcl` and quad_gen by `layout/quad_gen.tcl`, both sourced by `layout/core.tcl` (plot in `doc/layout.png`), and `signoff/core.toml` passes DRC (Magic and KLayout), LVS and extraction on both (same run). npath takes 0.637 mm2 with 51.1 pF of extracted wiring, and the straps of its worst filter path hold 0.035, 0.055 and 0.022 ohm of metal at tt, ss_hot and ff_cold (`path_metal`, extracted). quad_gen takes 0.124 mm2 with 4.37 pF of wiring, and each of its eight 1.5 mm runs, for the four phases and the four DAC code lines, measures at most 23.2, 36.3 and 14.8 ohm there (`phase_line`, extracted). The two are separate cells, and the floorplan that joins them to the rest of the IP is not drawn.
 
 ## Use
 

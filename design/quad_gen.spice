@@ -50,7 +50,7 @@ xcsa ea sa sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 0.1 pf, four times the sen
 xcsb eb sb sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ same as xcsa
 xrsa sa vm vss sky130_fd_pr__res_high_po w=0.69 l=40 $ about 19 kohm, 2 ns; two 20 um segments
 xrsb sb vm vss sky130_fd_pr__res_high_po w=0.69 l=40 $ same as xrsa
-xsa sa fa vdd vss quad_gen_inv wn=4 wp=8 $ drawn, 1.5/3 into a 4/8 stage stalled at ss_cold at 867 mhz
+xsa sa fa vdd vss quad_gen_inv wn=4 wp=8 $ full swing at ss_cold into the drawn chain at 867 mhz
 xsb sb fb vdd vss quad_gen_inv wn=4 wp=8 $ same as xsa
 
 * equal chains to the clock pair

@@ -210,4 +210,8 @@ DAC edges inside a phase with the drawn quad_gen
 
    Drawn and extracted, the flip-flop register brought the tt carrier back to -14.10 dBm with the edges 16.5 ps ahead (``system`` bench, tt), but at ss_cold the clock input no longer divided. Its 1.5/3 um sense inverters, AC-coupled at their threshold, reached only about 1.1 V into the new 4/8 um stages and the drawn wiring at 867.84 MHz, so ck never rose (probe deck on the ``retime`` deck at ss_cold). Sense inverters of 3/6 um were not enough. Sense inverters of 4/8 um into 2.5/5 um stages swing fully. The clock input still takes about 30 ns at ss_cold for its coupling to settle after the clocks start (the clock pair's halves moved from 466 and 676 ps at 19 ns to within 2 ps of their final 564 and 588 ps at 35 ns, probe deck), so the ``retime``, ``quad_gen``, ``dac`` and ``dac_mismatch`` decks now measure from 36 to 43 ns. The remaining 24 ps of duty error came from unequal wiring on ck and ckb (122.1 and 136.7 fF extracted) and on the chains' ga and gb, which the drawing now equalises (131.0 and 131.4 fF).
 
-   The register's setup then read 56 ps at ss_cold and 101 ps at ss_hot against 100 (``retime`` bench, extracted), because the codes reach the register late in the window at the slow corners. The flip-flops now run on a copy of the clock pair delayed by two inverters. Their outputs wait half a period for the select, so this moves their sampling later without moving the DAC edges. With the flip-flops also off ck and ckb, whose wiring fell to 88.5 and 88.4 fF, a scratch copy of the extraction gave a setup of 187.5 ps and a hold of 303.8 ps at ss_cold. The first of the two switch stages in dac_cell then got a stronger pull-down (60 against 30 um), with the dummy load beside it cut by the same width so that the run's load stays that of the first npath stage. This moves the DAC edges about 13 ps earlier at tt and ss_cold (scratch runs of the ``retime`` deck).
+   The register's setup then read 56 ps at ss_cold and 101 ps at ss_hot against 100 (``retime`` bench, extracted), because the codes reach the register late in the window at the slow corners. The flip-flops now run on a copy of the clock pair delayed by two inverters. Their outputs wait half a period for the select, so this moves their sampling later without moving the DAC edges. In a scratch copy of the extraction with the flip-flops moved onto such a pair (20 fF standing in for its wiring), the setup read 187.5 ps and the hold 303.8 ps at ss_cold. In the drawing the flip-flops left ck and ckb, whose wiring fell to 88.5 and 88.4 fF. The first of the two switch stages in dac_cell then got a stronger pull-down (60 against 30 um), with the dummy load beside it cut by the same width so that the run's load stays that of the first npath stage. This moves the DAC edges about 13 ps earlier at tt and ss_cold (scratch runs of the ``retime`` deck).
+
+   Drawn with 1/2 and 2.5/5 um inverters, the delayed pair put the edges at ss_cold 5.4 ps after the boundaries against -28.3 ps at tt (``retime`` bench, extracted). A faster delayed pair (3/6 um inverters in both stages) brought ss_cold to -16.3 ps ahead of the boundaries, with the register's setup at 209.5 ps and its hold at 299.6 ps there (``retime`` bench, extracted), because with the slower pair the select at ss_cold passed a flip-flop output that was still settling. In the clean-clone run of commit a10bf8f the DAC edges lie 15.2 to 33.9 ps ahead of the boundaries over the four corners (``system`` bench), the carrier reads -13.87 dBm at tt, and the capture and the register keep at least 210 ps of setup and 267 ps of hold (``retime`` bench), all with quad_gen extracted.
+
+   The DAC halves under mismatch at ss_cold no longer hold their rows. In four of six samples of the ``dac_mismatch`` bench their current steps lie between 1.89 and 3.40 ns after their clk_fs edge, varying from step to step, so the skew reads -17.2 to +1361 ps and one sample's mismatch 1.68% (single run at ss_cold, extracted quad_gen as the DAC's clock and code source). The six samples at tt hold (skew -1.48 to +3.53 ps, mismatch -0.20 to +0.06%). The cause is not traced, and both rows stand in ``signoff/pending``. The phase swap planted in ``signoff/rfdac.toml`` reverses capacitor y in both of its phases, which leaves the filter's output as it was (carrier -13.87 dBm at tt with it, ``system`` bench), so only the hand-over rows catch it, and they already fail on the extraction. It stands in ``signoff/pending`` too.

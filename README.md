@@ -17,43 +17,43 @@ quad_gen divides clk_lo2 into the four phases and also holds the DAC's register 
 
 ## Results
 
-All figures below come from one `signoff run` of each configuration in a clean clone under `.ci/run` (commit 3b41748, on the 8-core machine of this landing; earlier runs on 9f79c8b and 222dcbf, with the same design, gave the same figures). npath is simulated from its extracted layout in every bench of `signoff/rfdac.toml` and `signoff/crossed.toml`: Magic's capacitance-only extraction, with parallel fingers and capacitor units merged into one instance each by `python/rfdac/merge.py`, and every strap and trunk segment a kit metal resistor. Magic extracts no capacitance under a metal resistor's marker, so the coupling of npath's stacked output trunks (0.27 pF, a hand estimate from their overlap) stands in at the top. quad_gen is simulated from its extracted layout in the same way in every bench, with the 165 fF of body capacitance of each of its eight 1.5 mm runs stood in at the top. The other blocks are schematics with junction areas and estimated wire loads, and the sequencer is its gate netlist (at transistor level in the short benches, as logic in the whole-circuit ones, whose supply power adds the sequencer's from a short transistor-level run). Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_cold (1.98 V, -40 C), with resistors and capacitors high at the slow corners and low at the fast one.
+All figures below come from one `signoff run` of each configuration in a clean clone under `.ci/run` (commit a10bf8f, on the 8-core machine of this landing). npath is simulated from its extracted layout in every bench of `signoff/rfdac.toml` and `signoff/crossed.toml`: Magic's capacitance-only extraction, with parallel fingers and capacitor units merged into one instance each by `python/rfdac/merge.py`, and every strap and trunk segment a kit metal resistor. Magic extracts no capacitance under a metal resistor's marker, so the coupling of npath's stacked output trunks (0.27 pF, a hand estimate from their overlap) stands in at the top. quad_gen is simulated from its extracted layout in the same way in every bench, with the 165 fF of body capacitance of each of its eight 1.5 mm runs stood in at the top. The other blocks are schematics with junction areas and estimated wire loads, and the sequencer is its gate netlist (at transistor level in the short benches, as logic in the whole-circuit ones, whose supply power adds the sequencer's from a short transistor-level run). Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_cold (1.98 V, -40 C), with resistors and capacitors high at the slow corners and low at the fast one.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| carrier, full tone (dBm) | at least -15 at tt, -20 elsewhere | -14.19 | -16.50 | -16.13 | -12.29 |
-| rejection at fc - 50 MHz (dB) | at least 15 | 19.54 | 19.86 | 18.13 | 18.93 |
-| rejection at fc + 50 MHz (dB) | at least 15 | 18.85 | 20.53 | 18.28 | 18.48 |
-| supply power, full tone (mW) | at most 60 at tt | **62.73** |  |  |  |
-| detector error, half density (dB) | within 1.5 | 0.23 | 0.18 | 0.31 | 0.40 |
-| start-up time (ns) | at most 2000 | 1014 | 1284 | 1124 | 917 |
+| carrier, full tone (dBm) | at least -15 at tt, -20 elsewhere | -13.87 | -16.33 | -15.81 | -12.08 |
+| rejection at fc - 50 MHz (dB) | at least 15 | 19.37 | 20.44 | 17.56 | 18.77 |
+| rejection at fc + 50 MHz (dB) | at least 15 | 18.82 | 17.44 | 16.29 | 18.70 |
+| supply power, full tone (mW) | at most 60 at tt | **66.70** |  |  |  |
+| detector error, half density (dB) | within 1.5 | 0.16 | 0.25 | 0.49 | 0.16 |
+| start-up time (ns) | at most 2000 | 1015 | 1284 | 1124 | 917 |
 | reference current at 5 us (uA) | at least 1 | 20.3 | 15.2 | 15.1 | 26.9 |
 
 The rows on the model (noise floor, SNDR and agreement) and on the logic (bench, reset test and flow) are not built yet and stand in `signoff/pending`.
 
 | design figure | budget | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| DAC edge from the nearest phase boundary (ps) | -50 to 0 | -10.4 | -42.6 | -17.2 | -10.1 |
-| the same, retime bench (ps) | -50 to 0 | -11.7 | -42.5 | -16.3 | -11.6 |
-| output common mode (V) | at most 0.5 | 0.379 | 0.312 | 0.337 | 0.422 |
-| hand-over 12 at the conduction level (ps) | within 10 | +0.0 | +2.8 | +7.8 | -3.1 |
-| hand-over 23 at the conduction level (ps) | within 10 | +0.5 | +5.9 | +8.9 | -2.8 |
-| hand-over 34 at the conduction level (ps) | within 10 | +0.0 | +2.7 | +7.8 | -3.1 |
-| hand-over 41 at the conduction level (ps) | within 10 | +0.5 | +5.9 | +8.9 | -2.8 |
-| phase 1 width at the conduction level (ps) | 556.1 to 596.1 | 580.7 | 576.0 | 572.6 | 582.2 |
-| phase 2 width at the conduction level (ps) | 556.1 to 596.1 | 571.2 | 567.2 | 562.8 | 576.1 |
-| phase 3 width at the conduction level (ps) | 556.1 to 596.1 | 580.6 | 576.9 | 573.1 | 582.2 |
-| phase 4 width at the conduction level (ps) | 556.1 to 596.1 | 571.1 | 566.5 | 563.4 | 576.0 |
-| slowest phase edge, 20-80% (ps) | at most 50 at ss |  | 48.7 | **57.2** |  |
-| quad_gen with its stages (mW) | at most 24 at tt | **30.14** |  |  |  |
+| DAC edge from the nearest phase boundary (ps) | -50 to 0 | -28.5 | -15.2 | -33.9 | -26.7 |
+| the same, retime bench (ps) | -50 to 0 | -28.4 | -16.3 | -33.9 | -26.5 |
+| output common mode (V) | at most 0.5 | 0.379 | 0.312 | 0.336 | 0.422 |
+| hand-over 12 at the conduction level (ps) | within 10 | **+23.5** | **+14.4** | **+39.9** | **+12.4** |
+| hand-over 23 at the conduction level (ps) | within 10 | **+20.4** | **+15.7** | **+36.0** | **+10.4** |
+| hand-over 34 at the conduction level (ps) | within 10 | **+18.9** | **+11.1** | **+34.0** | +9.5 |
+| hand-over 41 at the conduction level (ps) | within 10 | **+18.1** | -3.8 | **+34.0** | +8.2 |
+| phase 1 width at the conduction level (ps) | 556.1 to 596.1 | 569.4 | 576.9 | 557.7 | 575.9 |
+| phase 2 width at the conduction level (ps) | 556.1 to 596.1 | **549.8** | 573.8 | **533.2** | 561.4 |
+| phase 3 width at the conduction level (ps) | 556.1 to 596.1 | 563.2 | **553.0** | **547.8** | 572.0 |
+| phase 4 width at the conduction level (ps) | 556.1 to 596.1 | **541.3** | 563.4 | **521.9** | **554.9** |
+| slowest phase edge, 20-80% (ps) | at most 50 at ss |  | 48.8 | **57.3** |  |
+| quad_gen with its stages (mW) | at most 24 at tt | **34.35** |  |  |  |
 | filter switch on-resistance (ohm) | 1.2 at tt, 2 at ss_hot | 1.04 |  | 1.95 |  |
 | filter transfer at 1 MHz below fc (dB) | at least 20 | 23.61 | 23.10 | **18.59** | 26.64 |
 | filter transfer at 2fc below fc (dB) | at least 20 | 23.84 | 23.36 | **18.87** | 26.45 |
 | metal of the worst filter path (ohm) | at most 0.2 | 0.035 | 0.031 | 0.055 | 0.022 |
-| DAC source unit headroom (mV) | at least 100 | 197 | 153 | 155 | 238 |
-| DAC cascode unit headroom (mV) | at least 100 | 432 | 329 | 345 | 533 |
-| retiming setup (ps) | at least 100 | 1501 | 1375 | 1381 | 829 |
-| retiming hold (ps) | at least 100 | 178 | 272 | 281 | 137 |
+| DAC source unit headroom (mV) | at least 100 | 197 | 153 | 154 | 238 |
+| DAC cascode unit headroom (mV) | at least 100 | 431 | 328 | 336 | 533 |
+| DAC capture and register setup (ps) | at least 100 | 283 | 210 | 267 | 288 |
+| DAC capture and register hold (ps) | at least 100 | 269 | 300 | 277 | 267 |
 | I R_L change over -40 to 125 C (%) | within 10 | -3.1 | -4.2 | -4.2 | -2.2 |
 | detector shift, 100 mV at fc (mV) | at least 3 | 5.3 | 7.2 | 5.5 | 4.6 |
 | detector law error (dB) | within 1 | -0.07 | -0.12 | -0.07 | -0.06 |
@@ -61,32 +61,34 @@ The rows on the model (noise floor, SNDR and agreement) and on the logic (bench,
 | detector input load (fF) | at most 500 | 105 | 96 | 89 | 118 |
 | gate-level sequencer mismatches | 0 | 0 | 0 | 0 | 0 |
 
+The setup and hold rows take the worse of the capture in dac_cell and the register in quad_gen, each measured at its own clock. The phase rows miss on quad_gen's extraction, because every phase rises late through the drawn wiring of the divider's latches, outputs and buses (Design failures, "Late phase rises on the drawn quad_gen"). The DAC code path copies that wiring, so the DAC edges keep their place ahead of the boundaries.
+
 The metal of the worst filter path comes from the `npath` bench on the merged extraction, where every strap and trunk segment is a kit metal resistor. What the straps leave out was measured once outside CI by Magic's resistance extraction of path 1 (`make path_resistance`, extracted layout at the kit's typical sheets): 0.160 ohm more at tt, so the drawn path holds 0.195 ohm at tt and, scaled as the straps scale, about 0.30 ohm at ss_hot. Two redrawings of the switches (full-height stripes, and 144 shorter fingers) brought it only to about 0.158 ohm at tt and 0.25 ohm at ss_hot, on a branch (the same resistance extraction and the `npath` bench on each trial's extracted layout, scratch runs outside CI; Design failures, "Path metal beyond the straps"). That miss, and the switches' diffusion contacts, which neither the kit's device model nor the capacitance-only extraction carries, stand in `signoff/pending`. With the drawn contacts added in a scratch copy of the merged extraction (about 0.28 ohm a switch), the switch reads 1.32 ohm at tt and 2.23 ohm at ss_hot, and the rejection at ss_hot 17.59 and 17.57 dB (scratch runs outside CI; Design failures, "Switch contacts outside the device model").
 
-Mismatch, six fixed-seed samples at each bench's typical and worst corner (same run). The DAC halves (`dac_mismatch`, tt and ss_cold) differ by -0.18 to +0.14% in current against the project's limit of 1%, and their current steps lie -1.9 to +2.2 ps apart against 5 ps. The rejection estimate of npath with ideal phases (`npath_mismatch`, tt and ff_cold) reads 17.93 to 19.09 dB against 15. On the `quad_gen` bench (tt and ff_cold) the hand-overs lie within -6.17 and +3.93 ps and the widths within 559.0 and 595.2 ps, against 10 ps and 556.1 to 596.1 ps.
+Mismatch, six fixed-seed samples at each bench's typical and worst corner (same run). The DAC halves (`dac_mismatch`, tt and ss_cold) differ by -0.20 to +0.06% in current at tt against the project's limit of 1%, and their current steps lie -1.5 to +3.5 ps apart against 5 ps. At ss_cold four of the six samples miss, with steps that wander from one to the next (skews of -17.2 to +1361 ps, one sample at 1.68%), and both rows stand in `signoff/pending` (Design failures, "DAC edges inside a phase with the drawn quad_gen"). The rejection estimate of npath with ideal phases (`npath_mismatch`, tt and ff_cold) reads 17.93 to 19.09 dB against 15. On the `quad_gen` bench (tt and ss_hot, its worst corner on the extraction) the hand-overs lie within +6.4 and +48.7 ps and the widths within 519.2 and 586.6 ps, against 10 ps and 556.1 to 596.1 ps.
 
 The crossings in `signoff/crossed.toml`, on the same run (rejection and the filter rows run at ss_hot_low alone, the filter's worst case):
 
 | crossed row | limit | ss_hot_low | ff_hot_low | ss_cold_low | sf_cold | fs_cold | ff_cold_high |
 |---|---|---|---|---|---|---|---|
-| rejection at fc - 50 MHz (dB) | at least 15 | 16.54 |  |  |  |  |  |
-| rejection at fc + 50 MHz (dB) | at least 15 | 16.66 |  |  |  |  |  |
-| hand-over 12 (ps) | within 10 | +2.8 | -6.0 | -1.7 | +5.6 | -4.3 | +1.1 |
-| hand-over 23 (ps) | within 10 | +3.8 | -5.7 | +1.3 | +7.0 | -2.7 | +1.8 |
-| phase 1 width (ps) | 556.1 to 596.1 | 579.7 | 586.0 | 586.4 | 575.3 | 587.6 | 578.9 |
-| phase 2 width (ps) | 556.1 to 596.1 | 566.0 | 578.1 | 566.4 | 564.6 | 571.6 | 570.4 |
-| DAC source headroom (mV) | at least 100 | 137 | 198 | 141 | 143 | 221 | 255 |
-| DAC cascode headroom (mV) | at least 100 | 246 | 141 | 246 | 291 | 249 | 617 |
-| DAC output common mode (V) | at most 0.5 | 0.341 | 0.416 | 0.320 | 0.300 | 0.407 | 0.417 |
+| rejection at fc - 50 MHz (dB) | at least 15 | 16.43 |  |  |  |  |  |
+| rejection at fc + 50 MHz (dB) | at least 15 | 16.27 |  |  |  |  |  |
+| hand-over 12 (ps) | within 10 | **+33.6** | **+18.0** | +8.2 | **+45.8** | **+13.5** | **+15.5** |
+| hand-over 23 (ps) | within 10 | **+30.5** | **+14.8** | **+13.7** | **+42.7** | **+13.5** | **+13.1** |
+| phase 1 width (ps) | 556.1 to 596.1 | 565.4 | 574.4 | 590.9 | **553.5** | 583.4 | 573.8 |
+| phase 2 width (ps) | 556.1 to 596.1 | **537.3** | **555.9** | 568.3 | **528.7** | 559.5 | 557.7 |
+| DAC source headroom (mV) | at least 100 | 135 | 198 | 140 | 143 | 215 | 255 |
+| DAC cascode headroom (mV) | at least 100 | 230 | 141 | 242 | 290 | 227 | 618 |
+| DAC output common mode (V) | at most 0.5 | 0.341 | 0.416 | 0.320 | 0.300 | 0.408 | 0.417 |
 | filter switch on-resistance (ohm) | at most 2 | 1.95 |  |  |  |  |  |
 | filter transfer at 1 MHz below fc (dB) | at least 20 | **18.61** |  |  |  |  |  |
-| filter transfer at 2fc below fc (dB) | at least 20 | **18.91** |  |  |  |  |  |
+| filter transfer at 2fc below fc (dB) | at least 20 | **18.92** |  |  |  |  |  |
 
 Figures in bold miss their budget, and each stands in `signoff/pending` with its reason. The hand-over is positive for a gap and negative for an overlap.
 
 ### CI cost
 
-The clean-clone run of `.ci/run` on 3b41748 took 204.1 CPU-minutes (user plus system, printed at its end) on this machine, against 184.7 on 222dcbf and 177.0 on 9f79c8b with the same design, so the machine's speed varies between runs. Right after the 3b41748 run, the first landed tt system run (commit c935d60) took 39.9 CPU-minutes here, against 11.0 where it landed (37.8 when first measured). That puts the budget on this machine at 218 CPU-minutes for `.ci/run` and 16.3 for a bench's slowest corner, and the run comes to about 56.3 CPU-minutes on the machine where that run landed. The slowest bench corner, system at ff_cold, took 14.9 CPU-minutes in the same hour, run beside the landed tt run on an otherwise idle machine. That is about 4.1 there. An earlier single run on the idle machine took 10.8 CPU-minutes.
+The clean-clone run of `.ci/run` on a10bf8f took 136.3 CPU-minutes (user plus system, printed at its end) on this machine. The first landed tt system run (commit c935d60) took 17.7 CPU-minutes here, run while that CI run was going (39.9 when it was measured after the 3b41748 run, so the machine's speed varies), against 11.0 where it landed. That puts the CI run at about 84.6 CPU-minutes on the machine where that run landed, over the 60 of the budget, and the overrun stands in `signoff/pending`. The run grew with quad_gen's extraction in every bench and with the longer windows of the `retime`, `quad_gen`, `dac` and `dac_mismatch` decks; the share of each was not measured. The slowest bench corner measured, `system` at ff_cold, took 6.8 CPU-minutes in a single run beside seven other simulations, about 4.2 there against 4.5.
 
 npath is drawn by `layout/npath.tcl` and quad_gen by `layout/quad_gen.tcl`, both sourced by `layout/core.tcl` (plot in `doc/layout.png`), and `signoff/core.toml` passes DRC (Magic and KLayout), LVS and extraction on both (same run). npath takes 0.637 mm2 with 51.1 pF of extracted wiring, and the straps of its worst filter path hold 0.035, 0.055 and 0.022 ohm of metal at tt, ss_hot and ff_cold (`path_metal`, extracted). quad_gen takes 0.124 mm2 with 4.37 pF of wiring, and each of its eight 1.5 mm runs, for the four phases and the four DAC code lines, measures at most 23.2, 36.3 and 14.8 ohm there (`phase_line`, extracted). The two are separate cells, and the floorplan that joins them to the rest of the IP is not drawn.
 
@@ -118,7 +120,7 @@ The top subcircuit `rfdac` in `design/rfdac.spice` connects the blocks.
 | outp, outn | output | RF output to the PA driver |
 | test | output | detector DC level |
 
-clk_lo2 must be phase-locked to clk_fs so that every clk_fs rising edge at the pins meets a clk_lo2 edge, rising and falling in turn. The DAC edges follow quad_gen's own clock, so this relation sets only the margins of the DAC's capture and register. The benches drive the two edges together (the parameter `skew` is 0, positive when clk_lo2 leads), where the register keeps SETUP_HOLD over the corners (`retime` bench). After the clocks start, quad_gen's AC-coupled clock inputs take about 30 ns at ss_cold to settle their duty cycle, and the benches measure after 36 to 43 ns.
+clk_lo2 must be phase-locked to clk_fs so that every clk_fs rising edge at the pins meets a clk_lo2 edge, rising and falling in turn. The DAC edges follow quad_gen's own clock, so this relation sets only the margins of the DAC's capture and register. The benches drive the two edges together (the parameter `skew` is 0, positive when clk_lo2 leads), where the register and the capture keep at least 210 ps of setup and 267 ps of hold over the corners (`retime` bench). After the clocks start, quad_gen's AC-coupled clock inputs take about 30 ns at ss_cold to settle their duty cycle, and the benches measure after 36 to 43 ns.
 
 Every figure in this README holds for each clock pin driven through 50 ohm with 50 ps edges. Slower edges are not covered. With a kit sky130_fd_sc_hd__clkbuf_8 driving each pin from the corner's supply, the carrier at ss_cold fails its row.
 

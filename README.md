@@ -17,7 +17,7 @@ quad_gen divides clk_lo2 into the four phases and also holds the DAC's register 
 
 ## Results
 
-All figures below come from one `signoff run` of each configuration in a clean clone under `.ci/run` (commit a10bf8f, on the 8-core machine of this landing). npath is simulated from its extracted layout in every bench of `signoff/rfdac.toml` and `signoff/crossed.toml`: Magic's capacitance-only extraction, with parallel fingers and capacitor units merged into one instance each by `python/rfdac/merge.py`, and every strap and trunk segment a kit metal resistor. Magic extracts no capacitance under a metal resistor's marker, so the coupling of npath's stacked output trunks (0.27 pF, a hand estimate from their overlap) stands in at the top. quad_gen is simulated from its extracted layout in the same way in every bench, with the 165 fF of body capacitance of each of its eight 1.5 mm runs stood in at the top. The other blocks are schematics with junction areas and estimated wire loads, and the sequencer is its gate netlist (at transistor level in the short benches, as logic in the whole-circuit ones, whose supply power adds the sequencer's from a short transistor-level run). Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_cold (1.98 V, -40 C), with resistors and capacitors high at the slow corners and low at the fast one.
+All figures below come from one `signoff run` of each configuration in a clean clone under `.ci/run` (commit a10bf8f, on the 8-core machine of this landing; a second run on f28c698, with the same design, gave the same figures). npath is simulated from its extracted layout in every bench of `signoff/rfdac.toml` and `signoff/crossed.toml`: Magic's capacitance-only extraction, with parallel fingers and capacitor units merged into one instance each by `python/rfdac/merge.py`, and every strap and trunk segment a kit metal resistor. Magic extracts no capacitance under a metal resistor's marker, so the coupling of npath's stacked output trunks (0.27 pF, a hand estimate from their overlap) stands in at the top. quad_gen is simulated from its extracted layout in the same way in every bench, with the 165 fF of body capacitance of each of its eight 1.5 mm runs stood in at the top. The other blocks are schematics with junction areas and estimated wire loads, and the sequencer is its gate netlist (at transistor level in the short benches, as logic in the whole-circuit ones, whose supply power adds the sequencer's from a short transistor-level run). Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_cold (1.98 V, -40 C), with resistors and capacitors high at the slow corners and low at the fast one.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -88,7 +88,7 @@ Figures in bold miss their budget, and each stands in `signoff/pending` with its
 
 ### CI cost
 
-The clean-clone run of `.ci/run` on a10bf8f took 136.3 CPU-minutes (user plus system, printed at its end) on this machine. The first landed tt system run (commit c935d60) took 17.7 CPU-minutes here, run while that CI run was going (39.9 when it was measured after the 3b41748 run, so the machine's speed varies), against 11.0 where it landed. That puts the CI run at about 84.6 CPU-minutes on the machine where that run landed, over the 60 of the budget, and the overrun stands in `signoff/pending`. The run grew with quad_gen's extraction in every bench and with the longer windows of the `retime`, `quad_gen`, `dac` and `dac_mismatch` decks; the share of each was not measured. The slowest bench corner measured, `system` at ff_cold, took 6.8 CPU-minutes in a single run beside seven other simulations, about 4.2 there against 4.5.
+The clean-clone run of `.ci/run` on a10bf8f took 136.3 CPU-minutes (user plus system, printed at its end) on this machine, and the run on f28c698 took 124.6. The first landed tt system run (commit c935d60) took 17.7 CPU-minutes here, run while that CI run was going (39.9 when it was measured after the 3b41748 run, so the machine's speed varies), against 11.0 where it landed. That puts the CI run at about 84.6 CPU-minutes on the machine where that run landed, over the 60 of the budget, and the overrun stands in `signoff/pending`. The run grew with quad_gen's extraction in every bench and with the longer windows of the `retime`, `quad_gen`, `dac` and `dac_mismatch` decks; the share of each was not measured. The slowest bench corner measured, `system` at ff_cold, took 6.8 CPU-minutes in a single run beside seven other simulations, about 4.2 there against 4.5.
 
 npath is drawn by `layout/npath.tcl` and quad_gen by `layout/quad_gen.tcl`, both sourced by `layout/core.tcl` (plot in `doc/layout.png`), and `signoff/core.toml` passes DRC (Magic and KLayout), LVS and extraction on both (same run). npath takes 0.637 mm2 with 51.1 pF of extracted wiring, and the straps of its worst filter path hold 0.035, 0.055 and 0.022 ohm of metal at tt, ss_hot and ff_cold (`path_metal`, extracted). quad_gen takes 0.124 mm2 with 4.37 pF of wiring, and each of its eight 1.5 mm runs, for the four phases and the four DAC code lines, measures at most 23.2, 36.3 and 14.8 ohm there (`phase_line`, extracted). The two are separate cells, and the floorplan that joins them to the rest of the IP is not drawn.
 

@@ -27,9 +27,9 @@ xoqb x qb vdd vss dac_cell_inv wn=2 wp=4 $ same
 .ends
 
 * last two stages from a code run to a switch gate, lighter than npath's for the lighter gate;
-* the strong pull-up and weak pull-down make a pair cross low
+* the first stage's pull-down sets where a pair crosses, below mid-supply
 .subckt dac_cell_stages in sw vdd vss
-x2 in n2 vdd vss dac_cell_inv wn=60 wp=78 nf=12 $ strong pull-up, lighter pull-down, so the pair crosses low; the pull-down places the crossing against the phase boundary
+x2 in n2 vdd vss dac_cell_inv wn=60 wp=78 nf=12 $ pull-down sized to put the dac edges ahead of the phase boundaries
 xpad in spare vdd vss dac_cell_inv wn=16 wp=150 nf=20 $ with x2 loads the run as the first npath stage does
 x3 n2 sw vdd vss dac_cell_inv wn=110 wp=230 nf=32 $ about 1 pf of switch gate
 cwire_gate sw vss 60f

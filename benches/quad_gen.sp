@@ -51,7 +51,7 @@ vdt dt 0 0.43
 xvt dt gt cm vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.6 ps=14.6 m=128 mult=128
 
 .control
-save v(clk_lo2) v(vdd) i(vsup) i(vmeter) i(vdt) v(gt) v(xfilter.g1) v(xfilter.g2) v(xfilter.g3) v(xfilter.g4)
+save v(clk_lo2) v(vdd) i(vsup) i(vmeter) i(vdt) v(gt) v(xfilter.g1) v(xfilter.g2) v(xfilter.g3) v(xfilter.g4) v(xdut.ck) v(xdut.ckb)
 
 * twenty lo periods, so that the clock input's coupling settles at the cold corners,
 * measured over the last four
@@ -167,6 +167,30 @@ let lo_rise = (x23 - p23 + x41 - p41)*0.5e12
 let lo_fall = (x12 - p12 + x34 - p34)*0.5e12
 echo "lo_rise_to_boundary_ps = $&lo_rise"
 echo "lo_fall_to_boundary_ps = $&lo_fall"
+
+* the divider's clock pair: its swing over the last four lo periods, and the high time of
+* each half of the pair over one ck period at half the supply
+meas tran ckmax max v(xdut.ck) from=$t0 to=46.137n
+meas tran ckmin min v(xdut.ck) from=$t0 to=46.137n
+meas tran ckbmax max v(xdut.ckb) from=$t0 to=46.137n
+meas tran ckbmin min v(xdut.ckb) from=$t0 to=46.137n
+let ckswing = (ckmax - ckmin)/vsupply*100
+let ckbswing = (ckbmax - ckbmin)/vsupply*100
+let swing = ckswing
+if ckbswing < swing
+  let swing = ckbswing
+end
+echo "clock_swing_pct = $&swing"
+meas tran cr when v(xdut.ck)=$half rise=1 from=$t0
+meas tran cf when v(xdut.ck)=$half fall=1 from=$&cr
+meas tran cr2 when v(xdut.ck)=$half rise=1 from=$&cf
+meas tran br when v(xdut.ckb)=$half rise=1 from=$t0
+meas tran bf when v(xdut.ckb)=$half fall=1 from=$&br
+meas tran br2 when v(xdut.ckb)=$half rise=1 from=$&bf
+let ckhigh = (cf - cr)/(cr2 - cr)*100
+let ckbhigh = (bf - br)/(br2 - br)*100
+echo "ck_high_pct = $&ckhigh"
+echo "ckb_high_pct = $&ckbhigh"
 
 * power over four lo periods
 meas tran isup avg i(vsup) from=$t0 to=46.137n

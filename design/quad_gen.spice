@@ -30,7 +30,7 @@ xrinn inn vb vss sky130_fd_pr__res_high_po w=0.69 l=6 $ as xrinp
 xrbias vdd nb vss sky130_fd_pr__res_high_po w=0.69 l=54 $ about 26 kohm, 40 ua; two 27 um segments
 xnbd nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror diode
 xnt1 tail1 nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ five times the diode, two fingers under the pair
-xnt2 tail2 nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ same
+xnt2 tail2 nb vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ ten times the diode, so the halved loads of the second pair keep its swing
 
 * first pair, kept near linear by the small input, so its tail's kick is alike on both edges
 xn1a da inp tail1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.65 as=3.1 pd=10.66 ps=21.24 $ about 0.1 v overdrive at half the tail; two fingers, drain in the middle
@@ -41,8 +41,8 @@ xr1b vdd db vss sky130_fd_pr__res_high_po w=0.69 l=8.2 $ same as xr1a
 * second pair
 xn2a ea da tail2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.65 as=3.1 pd=10.66 ps=21.24 $ as xn1a
 xn2b eb db tail2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.65 as=3.1 pd=10.66 ps=21.24 $ as xn1a
-xr2a vdd ea vss sky130_fd_pr__res_high_po w=0.69 l=10.3 $ about 5.4 kohm, 1 v swing into the sense inverters
-xr2b vdd eb vss sky130_fd_pr__res_high_po w=0.69 l=10.3 $ same as xr2a
+xr2a vdd ea vss sky130_fd_pr__res_high_po w=0.69 l=5.15 $ about 2.7 kohm on twice the tail, so ea keeps about 0.9 v at ss_cold and the sense inverters swing fully
+xr2b vdd eb vss sky130_fd_pr__res_high_po w=0.69 l=5.15 $ same as xr2a
 
 * sense inverters, ac coupled and held at their threshold by a shorted replica
 xrep vm vm vdd vss quad_gen_inv wn=1.5 wp=3 $ the sense inverters' ratio at half their size, for half the current

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work (R1 to R9), the first transistor-level landing was reviewed against it (R10 to R17), the revised plan was reviewed once more (R18 to R23), and R24 was found in a whole-circuit run with quad_gen extracted. Each finding below is named by its number in that review, with the fix that the design carries and the bench or test that covers it. Benches named here are in ``signoff/rfdac.toml`` and run at tt, ss_cold, ss_hot and ff_cold; those in ``signoff/crossed.toml`` run at the six crossed corners.
+The plan was reviewed before design work (R1 to R9), the first transistor-level landing was reviewed against it (R10 to R17), the revised plan was reviewed once more (R18 to R23), R24 was found in a whole-circuit run with quad_gen extracted, and R25 in one under mismatch at ss_cold. Each finding below is named by its number in that review, with the fix that the design carries and the bench or test that covers it. Benches named here are in ``signoff/rfdac.toml`` and run at tt, ss_cold, ss_hot and ff_cold; those in ``signoff/crossed.toml`` run at the six crossed corners.
 
 .. list-table::
    :header-rows: 1
@@ -132,3 +132,8 @@ The plan was reviewed before design work (R1 to R9), the first transistor-level 
      - high
      - As R1. Every bench simulates quad_gen's extraction.
      - ``edge_offset`` and the carrier rows.
+   * - R25
+     - Under mismatch at ss_cold the clk_lo2 input lost swing and duty cycle: carrier -30.17 dBm in one sample.
+     - high
+     - The input's second pair has twice the current and half the load.
+     - Clock pair rows at ss_cold, six samples; ``carrier_mismatch``.

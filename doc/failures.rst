@@ -215,3 +215,10 @@ DAC edges inside a phase with the drawn quad_gen
    Drawn with 1/2 and 2.5/5 um inverters, the delayed pair put the edges at ss_cold 5.4 ps after the boundaries against -28.3 ps at tt (``retime`` bench, extracted). A faster delayed pair (3/6 um inverters in both stages) brought ss_cold to -16.3 ps ahead of the boundaries, with the register's setup at 209.5 ps and its hold at 299.6 ps there (``retime`` bench, extracted), because with the slower pair the select at ss_cold passed a flip-flop output that was still settling. In the clean-clone run of commit a10bf8f the DAC edges lie 15.2 to 33.9 ps ahead of the boundaries over the four corners (``system`` bench), the carrier reads -13.87 dBm at tt, and the capture and the register keep at least 210 ps of setup and 267 ps of hold (``retime`` bench), all with quad_gen extracted.
 
    The DAC halves under mismatch at ss_cold no longer hold their rows. In four of six samples of the ``dac_mismatch`` bench their current steps lie between 1.89 and 3.40 ns after their clk_fs edge, varying from step to step, so the skew reads -17.2 to +1361 ps and one sample's mismatch 1.68% (single run at ss_cold, extracted quad_gen as the DAC's clock and code source). The six samples at tt hold (skew -1.48 to +3.53 ps, mismatch -0.20 to +0.06%). The cause is not traced, and both rows stand in ``signoff/pending``. The phase swap planted in ``signoff/rfdac.toml`` reverses capacitor y in both of its phases, which leaves the filter's output as it was (carrier -13.87 dBm at tt with it, ``system`` bench), so only the hand-over rows catch it, and they already fail on the extraction. It stands in ``signoff/pending`` too.
+
+Clock pair short of swing at ss_cold
+   A whole-circuit run at ss_cold with two fixed-seed mismatch samples (both blocks extracted) read -16.31, -17.42 and -30.17 dBm of carrier, against -20 dBm in the second sample, where the phases overlapped by about 200 ps. quad_gen's clk_lo2 input no longer gave a full-swing, complementary clock pair. On the ``quad_gen`` bench at ss_cold ck and ckb sat above half the supply for only 39.8% and 41.0% of each period without mismatch, and for 7.9% and 23.0% in the worst of six samples, whose swing fell to 58% of the supply (extracted). A scratch deck, with the extraction's clk_lo2 input swapped for its schematic and its wiring lumped, traced the cause to the second pair of the input. With 5.4 kohm loads its outputs swung only 0.65 V at ss_cold against 0.79 V at tt, because its bias falls at low supply and its loads are slow at 867.84 MHz. The sense inverters then saw 0.49 V at their inputs and reached only 1.30 V at their outputs, and their mismatch against the replica and the light stages shortened both clocks' high times together.
+
+   Cross-coupled inverters between the two sense outputs latched and stopped the divider at half the sense inverters' size, and at an eighth of it left the high times at 38.5 to 48.8% over eight seeds (scratch deck). The second pair now has twice the tail current (20 um in four fingers) and half the loads (2.7 kohm), so its swing stays at the same level with twice the bandwidth, 0.88 V at ss_cold. In the scratch deck the high times then lay within 47.4 and 53.1% over eight seeds at ss_cold. The drawing follows, and with quad_gen extracted the clock pair swings 105% of the supply at ss_cold with high times of 50.3% and 50.1%, 46.1 to 52.6% over six samples (``quad_gen`` bench). The carrier at ss_cold reads -16.15 dBm, and -16.94 and -16.85 dBm in two samples (``system`` bench, single runs). The two inputs take 0.54 mW more at tt.
+
+   The phases at ss_cold now rise late as at the other corners, with hand-overs of +37.4 to +46.2 ps (``quad_gen`` bench, extracted). Before the change these read -3.8 to +15.7 ps, because both clocks sat low for a fifth of each period and the divider's latches then passed data early. The DAC halves at ss_cold still miss their skew row in four of six samples. In ss_cold sample 3 the b code reached its master latch in the DAC register 231 ps before that latch closed on the delayed clock, 54 ps later than in sample 1, which holds, and the flip-flop's output moved 0.89 ns after its clock edge instead of 0.31 ns (scratch rerun of the two ``dac_mismatch`` samples with more probes).

@@ -597,12 +597,14 @@ foreach xc {50.0 70.0} {
 }
 
 # tail mirror: nt1 under the first pair, the diode, nt2 under the second
+# with twice the fingers
 set yt 70.5
-foreach xc {56.0 64.0} {
-    set stripes [transistor $nmos 10 0.5 2 $xc $yt]
-    bar $stripes 1 1 $yt 5 [expr {$xc - 0.935}] [expr {$xc + 0.935}]
-    bar $stripes 0 0 $yt 5 [expr {$xc - 0.935}] [expr {$xc + 0.935}]
-    rect m2 [expr {$xc - 0.935}] 65.0 [expr {$xc + 0.935}] [expr {$yt - 0.2}]
+foreach xc {56.0 64.0} nf {2 4} {
+    set stripes [transistor $nmos [expr {5 * $nf}] 0.5 $nf $xc $yt]
+    set h [expr {0.395 * $nf + 0.145}]
+    bar $stripes 1 1 $yt 5 [expr {$xc - $h}] [expr {$xc + $h}]
+    bar $stripes 0 0 $yt 5 [expr {$xc - $h}] [expr {$xc + $h}]
+    rect m2 [expr {$xc - $h}] 65.0 [expr {$xc + $h}] [expr {$yt - 0.2}]
     via2 $xc [expr {$yt + 1.5}]
     via2 $xc [expr {$yp - 1.3}]
     vwire m3 $xc [expr {$yt + 1.5}] [expr {$yp - 1.3}]
@@ -610,7 +612,7 @@ foreach xc {56.0 64.0} {
 set stripes [transistor $nmos 2 0.5 1 60.0 72.0]
 stub $stripes 0 72.0 2 58.9
 rect m2 58.9 65.0 59.2 72.0
-rect m1 55.2 73.16 64.8 73.56
+rect m1 55.2 73.16 65.6 73.56
 rect m1 60.25 72.9 60.54 73.3
 
 # substrate taps beside the pairs
@@ -646,7 +648,7 @@ hwire m4 86.4 53.74 61.28
 hwire m4 87.3 57.74 65.28
 
 # loads, dummy resistors at the ends tied across to vss
-foreach xc {50.0 54.0 58.0 62.0 66.0 70.0} l {8.2 8.2 8.2 10.3 10.3 10.3} {
+foreach xc {50.0 54.0 58.0 62.0 66.0 70.0} l {8.2 8.2 8.2 5.15 5.15 5.15} {
     set yc [expr {86.0 + $l / 2.0 + 2.05}]
     resistor 1 $l $xc $yc
     set ytop [expr {$yc + $l / 2.0 - 0.055}]

@@ -214,7 +214,7 @@ DAC edges inside a phase with the drawn quad_gen
 
    Drawn with 1/2 and 2.5/5 um inverters, the delayed pair put the edges at ss_cold 5.4 ps after the boundaries against -28.3 ps at tt (``retime`` bench, extracted). A faster delayed pair (3/6 um inverters in both stages) brought ss_cold to -16.3 ps ahead of the boundaries, with the register's setup at 209.5 ps and its hold at 299.6 ps there (``retime`` bench, extracted), because with the slower pair the select at ss_cold passed a flip-flop output that was still settling. In the clean-clone run of commit a10bf8f the DAC edges lie 15.2 to 33.9 ps ahead of the boundaries over the four corners (``system`` bench), the carrier reads -13.87 dBm at tt, and the capture and the register keep at least 210 ps of setup and 267 ps of hold (``retime`` bench), all with quad_gen extracted.
 
-   The DAC halves under mismatch at ss_cold no longer hold their rows. In four of six samples of the ``dac_mismatch`` bench their current steps lie between 1.89 and 3.40 ns after their clk_fs edge, varying from step to step, so the skew reads -17.2 to +1361 ps and one sample's mismatch 1.68% (single run at ss_cold, extracted quad_gen as the DAC's clock and code source). The six samples at tt hold (skew -1.48 to +3.53 ps, mismatch -0.20 to +0.06%). The cause is not traced, and both rows stand in ``signoff/pending``. The phase swap planted in ``signoff/rfdac.toml`` reverses capacitor y in both of its phases, which leaves the filter's output as it was (carrier -13.87 dBm at tt with it, ``system`` bench), so only the hand-over rows catch it, and they already fail on the extraction. It stands in ``signoff/pending`` too.
+   The DAC halves under mismatch at ss_cold no longer hold their rows. In four of six samples of the ``dac_mismatch`` bench their current steps lie between 1.89 and 3.40 ns after their clk_fs edge, varying from step to step, so the skew reads -17.2 to +1361 ps and one sample's mismatch 1.68% (single run at ss_cold, extracted quad_gen as the DAC's clock and code source). The six samples at tt hold (skew -1.48 to +3.53 ps, mismatch -0.20 to +0.06%). Both rows stood in ``signoff/pending``, and the cause was traced later ("Clock pair short of swing at ss_cold"). The phase swap planted in ``signoff/rfdac.toml`` reverses capacitor y in both of its phases, which leaves the filter's output as it was (carrier -13.87 dBm at tt with it, ``system`` bench), so only the hand-over rows catch it, and they already fail on the extraction. It stands in ``signoff/pending`` too.
 
 Clock pair short of swing at ss_cold
    A whole-circuit run at ss_cold with two fixed-seed mismatch samples (both blocks extracted) read -16.31, -17.42 and -30.17 dBm of carrier, against -20 dBm in the second sample, where the phases overlapped by about 200 ps. quad_gen's clk_lo2 input no longer gave a full-swing, complementary clock pair. On the ``quad_gen`` bench at ss_cold ck and ckb sat above half the supply for only 39.8% and 41.0% of each period without mismatch, and for 7.9% and 23.0% in the worst of six samples, whose swing fell to 58% of the supply (extracted). A scratch deck, with the extraction's clk_lo2 input swapped for its schematic and its wiring lumped, traced the cause to the second pair of the input. With 5.4 kohm loads its outputs swung only 0.65 V at ss_cold against 0.79 V at tt, because its bias falls at low supply and its loads are slow at 867.84 MHz. The sense inverters then saw 0.49 V at their inputs and reached only 1.30 V at their outputs, and their mismatch against the replica and the light stages shortened both clocks' high times together.
